@@ -1,0 +1,180 @@
+"""Lane threshold benches on transistors: the sequencer's search, a rail sweep and bisection of each lane.
+
+Run by signoff as a command bench, from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. Every sample is a short transient from a fresh operating point in one ngspice process,
+so mismatch drawn at load time holds for the whole search.
+"""
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from ngshared import NgSpice, SimulationError  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LANES = 7
+MIDDLE = 3
+
+LAUNCH_NS = 3.0
+STOP_NS = 40.0
+SWEEP = [round(1.60 + 0.01 * step, 3) for step in range(31)]
+BISECTIONS = 5
+# fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical
+TYPICAL_CODE = int(os.environ.get("SKIMRAIL_TYPICAL_CODE", "64"))
+
+
+def deck_text(header, netlist):
+    kit_cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    bench = (ROOT / "benches" / "environment.sp").read_text()
+    code_sources = "\n".join(f"vcode{bit} code{bit}_src 0 dc 0" for bit in range(LANES))
+    return f"""* skimrail lane bench
+.include {header}
+.include {kit_cells}
+.include {netlist}
+.include {ROOT / 'cells' / 'skimrail.spice'}
+{bench}
+vrail rail_source 0 dc 1.74
+vclock clock_source 0 pulse(0 {{vdd}} 2n 1n 1n 49n 100n)
+
+* sequencer outputs held by dc sources, changed between samples
+vlaunch launch_src 0 pulse(0 {{vdd}} {LAUNCH_NS}n 100p 100p 100n 1u)
+vcal cal_src 0 dc 0
+{code_sources}
+.options method=gear reltol=1e-4
+.end
+"""
+
+
+class LaneBench:
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        for path in (header, netlist):
+            if not pathlib.Path(path).is_file():
+                raise SimulationError(f"missing {path}")
+        deck = self.folder / "lanes.sp"
+        deck.write_text(deck_text(header, netlist))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.vref = float(os.environ.get("SIGNOFF_VREF", "1.74"))
+        self.spice = NgSpice(self.folder / "ngspice.log")
+        self.spice.load(deck)
+        self.samples = 0
+
+    def sample(self, rail, code, cal=False):
+        """One launch: returns the seven lane bits and the die-side rail at the launch instant."""
+        self.spice.command(f"alter vrail dc={rail:.6f}")
+        self.spice.command(f"alter vcal dc={self.vdd if cal else 0.0}")
+        for bit in range(LANES):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            self.spice.command(f"alter vcode{bit} dc={level}")
+        self.spice.command(f"tran 20p {STOP_NS}n 0 100p")
+        self.samples += 1
+        bits = []
+        for lane in range(LANES):
+            level = self.spice.value_at(f"v(q{lane})", STOP_NS * 1e-9)
+            bits.append(measure.logic_level(level, self.vdd))
+        die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
+        return bits, die_rail
+
+    def calibrate(self):
+        def lane3_reads_one(code):
+            bits, _ = self.sample(self.vref, code, cal=True)
+            return bits[MIDDLE] == 1
+        return measure.search_code(lane3_reads_one)
+
+    def threshold(self, lane, low, high, code):
+        """Bisect one lane between a rail that reads 0 and one that reads 1."""
+        def reads_one(rail):
+            bits, die_rail = self.sample(rail, code)
+            return bits[lane] == 1, die_rail
+        return measure.bisect_threshold(reads_one, low, high, BISECTIONS)
+
+
+def run_thresholds(bench):
+    code = bench.calibrate()
+    rows = []
+    for rail in SWEEP:
+        bits, die_rail = bench.sample(rail, code)
+        rows.append((die_rail, bits))
+    bubbles = measure.bubble_count([bits for _, bits in rows])
+    thresholds = []
+    for lane in range(LANES):
+        low, high = measure.bracket_from_sweep(SWEEP, [bits[lane] for _, bits in rows])
+        low, high = widen(bench, lane, low, high, code)
+        thresholds.append(bench.threshold(lane, low, high, code))
+    return code, bubbles, thresholds
+
+
+def widen(bench, lane, low, high, code):
+    """A lane that does not flip inside the sweep is bracketed outside it, 100 mV at a time."""
+    for _ in range(3):
+        if low is not None and high is not None:
+            return low, high
+        if low is None:
+            probe = high - 0.1
+            if bench.sample(probe, code)[0][lane] == 0:
+                low = probe
+            else:
+                high = probe
+        else:
+            probe = low + 0.1
+            if bench.sample(probe, code)[0][lane] == 1:
+                high = probe
+            else:
+                low = probe
+    if low is None or high is None:
+        raise SimulationError(f"lane {lane} does not flip within 0.3 V of the sweep")
+    return low, high
+
+
+def run_mismatch(bench, code):
+    thresholds = []
+    for lane in range(LANES):
+        nominal = measure.NOMINAL_V[lane]
+        low, high = nominal - 0.032, nominal + 0.032
+        if bench.sample(low, code)[0][lane] == 1:
+            low, high = None, low
+        elif bench.sample(high, code)[0][lane] == 0:
+            low, high = high, None
+        low, high = widen(bench, lane, low, high, code)
+        thresholds.append(bench.threshold(lane, low, high, code))
+    return thresholds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["thresholds", "mismatch"])
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "lanes")
+    pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+    try:
+        bench = LaneBench(folder)
+        if args.mode == "thresholds":
+            code, bubbles, thresholds = run_thresholds(bench)
+            figures = measure.threshold_figures(thresholds, bench.vref)
+            figures["bubbles"] = bubbles
+            figures["code"] = code
+        else:
+            thresholds = run_mismatch(bench, TYPICAL_CODE)
+            figures = measure.threshold_figures(thresholds, bench.vref)
+            figures = {key: value for key, value in figures.items() if key.startswith("lane") and key.endswith("_mv")}
+            figures["min_spacing_mv"] = measure.min_spacing_mv(thresholds)
+            figures["code"] = TYPICAL_CODE
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    figures["samples"] = bench.samples
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

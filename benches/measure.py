@@ -1,0 +1,166 @@
+"""Measurements of the skimrail benches. Every error that a row judges is a magnitude."""
+import math
+
+LANES = 7
+MIDDLE = 3
+NOMINAL_V = [round(1.62 + 0.04 * lane, 3) for lane in range(LANES)]
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def logic_level(volts, vdd):
+    """A flip-flop output read as a bit; a level between 30% and 70% of vdd is not a decision."""
+    if not math.isfinite(volts):
+        raise MeasureError(f"output level {volts}")
+    if volts > 0.7 * vdd:
+        return 1
+    if volts < 0.3 * vdd:
+        return 0
+    raise MeasureError(f"output at {volts:.3f} V is undecided")
+
+
+def search_code(reads_one, bits=7):
+    """The sequencer's search: the largest code at which the middle lane still reads 0."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if not reads_one(trial):
+            code = trial
+    return code
+
+
+def is_thermometer(bits):
+    ones = sum(bits)
+    return list(bits) == [1] * ones + [0] * (len(bits) - ones)
+
+
+def bubble_count(rows):
+    if not rows:
+        raise MeasureError("no codes to judge")
+    return sum(0 if is_thermometer(bits) else 1 for bits in rows)
+
+
+def bracket_from_sweep(levels, bits):
+    """The sweep levels either side of a lane's last rise: (reads 0, reads 1); None where it lies outside."""
+    if len(levels) != len(bits) or not levels:
+        raise MeasureError("sweep levels and bits differ in length")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("sweep levels must rise")
+    if bits[-1] == 0:
+        return levels[-1], None
+    index = len(bits) - 1
+    while index > 0 and bits[index - 1] == 1:
+        index -= 1
+    if index == 0:
+        return None, levels[0]
+    return levels[index - 1], levels[index]
+
+
+def bisect_threshold(reads_one, low, high, steps):
+    """Bisect between a rail reading 0 (low) and one reading 1 (high).
+
+    reads_one(rail) gives (bit, die-side rail at launch). The threshold is the final midpoint, moved by
+    the mean difference between the die-side rail and the stimulus.
+    """
+    if not low < high:
+        raise MeasureError(f"bracket {low} to {high} is empty")
+    offsets = []
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        bit, die_rail = reads_one(middle)
+        offsets.append(die_rail - middle)
+        if bit:
+            high = middle
+        else:
+            low = middle
+    offset = sum(offsets) / len(offsets) if offsets else 0.0
+    return 0.5 * (low + high) + offset
+
+
+def threshold_figures(thresholds, reference):
+    if len(thresholds) != LANES:
+        raise MeasureError(f"{len(thresholds)} lane thresholds, {LANES} expected")
+    errors = [threshold - nominal for threshold, nominal in zip(thresholds, NOMINAL_V)]
+    worst = max(errors, key=abs)
+    middle = thresholds[MIDDLE] - reference
+    figures = {
+        "mid_error_mv": abs(middle) * 1e3,
+        "mid_error_signed_mv": middle * 1e3,
+        "lane_error_mv": abs(worst) * 1e3,
+        "lane_error_signed_mv": worst * 1e3,
+    }
+    for lane, threshold in enumerate(thresholds):
+        figures[f"lane{lane}_mv"] = threshold * 1e3
+    return figures
+
+
+def min_spacing_mv(thresholds):
+    if len(thresholds) < 2:
+        raise MeasureError("spacing needs two lanes")
+    return min(upper - lower for lower, upper in zip(thresholds, thresholds[1:])) * 1e3
+
+
+def expected_count(rail):
+    """Lanes whose nominal threshold lies below the die-side rail."""
+    return sum(1 for nominal in NOMINAL_V if rail > nominal)
+
+
+def read_error_lanes(reads, expected):
+    if not reads or len(reads) != len(expected):
+        raise MeasureError("reads and expected counts differ in length")
+    return max(abs(read - want) for read, want in zip(reads, expected))
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        crossed = before < level <= after if rising else before > level >= after
+        if crossed:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def average(times, values, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoid rule."""
+    if not times or times[0] > start or times[-1] < stop or not start < stop:
+        raise MeasureError(f"window {start} to {stop} s is not inside the run")
+    area = 0.0
+    for index in range(1, len(times)):
+        left = max(times[index - 1], start)
+        right = min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+
+        def at(time):
+            return values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / span
+        area += 0.5 * (at(left) + at(right)) * (right - left)
+    return area / (stop - start)
+
+
+def power_uw(times, pins, start, stop):
+    """Mean power into the IP's pins: pins maps a name to (voltages, currents into the pin)."""
+    if not pins:
+        raise MeasureError("no supply pins")
+    total = 0.0
+    for name, (volts, amps) in pins.items():
+        if len(volts) != len(times) or len(amps) != len(times):
+            raise MeasureError(f"pin {name} has {len(volts)} and {len(amps)} points, {len(times)} expected")
+        total += average(times, [v * i for v, i in zip(volts, amps)], start, stop)
+    return total * 1e6
+
+
+def cal_cycles(clock_rises, release, done):
+    """Rising clock edges from reset release up to and including the one that raised cal_done."""
+    if done is None:
+        raise MeasureError("cal_done never rose")
+    if done < release:
+        raise MeasureError("cal_done rose before reset was released")
+    return sum(1 for edge in clock_rises if release < edge <= done)

@@ -1,0 +1,163 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_logic_level():
+    assert measure.logic_level(1.75, 1.8) == 1
+    assert measure.logic_level(0.02, 1.8) == 0
+    with pytest.raises(MeasureError):
+        measure.logic_level(0.9, 1.8)
+    with pytest.raises(MeasureError):
+        measure.logic_level(float("nan"), 1.8)
+
+
+@pytest.mark.parametrize("target", [0, 1, 37, 64, 100, 126, 127])
+def test_search_finds_largest_code_reading_zero(target):
+    calls = []
+
+    def reads_one(code):
+        calls.append(code)
+        return code > target
+
+    assert measure.search_code(reads_one) == target
+    assert len(calls) == 7
+    assert calls[0] == 64
+
+
+def test_bubbles():
+    good = [[1] * ones + [0] * (7 - ones) for ones in range(8)]
+    assert measure.bubble_count(good) == 0
+    assert measure.bubble_count(good + [[1, 0, 1, 0, 0, 0, 0], [0, 1, 1, 1, 1, 1, 1]]) == 2
+    with pytest.raises(MeasureError):
+        measure.bubble_count([])
+
+
+def test_bracket_from_sweep():
+    levels = [1.60, 1.61, 1.62, 1.63]
+    assert measure.bracket_from_sweep(levels, [0, 0, 1, 1]) == (1.61, 1.62)
+    # a lone early 1 below a 0 does not count as the rise
+    assert measure.bracket_from_sweep(levels, [1, 0, 1, 1]) == (1.61, 1.62)
+    assert measure.bracket_from_sweep(levels, [1, 1, 1, 1]) == (None, 1.60)
+    assert measure.bracket_from_sweep(levels, [0, 0, 1, 0]) == (1.63, None)
+    with pytest.raises(MeasureError):
+        measure.bracket_from_sweep(levels, [0, 1])
+    with pytest.raises(MeasureError):
+        measure.bracket_from_sweep(list(reversed(levels)), [0, 0, 1, 1])
+
+
+def test_bisection_lands_on_threshold_with_die_offset():
+    threshold = 1.7412
+
+    def reads_one(rail):
+        die = rail - 0.0004
+        return die > threshold, die
+
+    found = measure.bisect_threshold(reads_one, 1.73, 1.75, 8)
+    assert found == pytest.approx(threshold, abs=0.0001)
+    with pytest.raises(MeasureError):
+        measure.bisect_threshold(reads_one, 1.75, 1.73, 5)
+
+
+def test_threshold_figures_are_magnitudes_in_both_signs():
+    nominal = list(measure.NOMINAL_V)
+    low = list(nominal)
+    low[3] = 1.74 - 0.0062
+    low[6] = nominal[6] - 0.021
+    figures = measure.threshold_figures(low, 1.74)
+    assert figures["mid_error_mv"] == pytest.approx(6.2)
+    assert figures["mid_error_signed_mv"] == pytest.approx(-6.2)
+    assert figures["lane_error_mv"] == pytest.approx(21.0)
+    assert figures["lane_error_signed_mv"] == pytest.approx(-21.0)
+    high = list(nominal)
+    high[0] = nominal[0] + 0.013
+    high[5] = nominal[5] - 0.009
+    assert measure.threshold_figures(high, 1.74)["lane_error_mv"] == pytest.approx(13.0)
+    high[0], high[5] = nominal[0] - 0.009, nominal[5] + 0.013
+    assert measure.threshold_figures(high, 1.74)["lane_error_mv"] == pytest.approx(13.0)
+    assert figures["lane6_mv"] == pytest.approx(1839.0)
+    with pytest.raises(MeasureError):
+        measure.threshold_figures(nominal[:6], 1.74)
+
+
+def test_min_spacing():
+    thresholds = [1.62, 1.66, 1.70, 1.74, 1.78, 1.82, 1.86]
+    assert measure.min_spacing_mv(thresholds) == pytest.approx(40.0)
+    squeezed = list(thresholds)
+    squeezed[2] = 1.731
+    assert measure.min_spacing_mv(squeezed) == pytest.approx(9.0)
+    crossed = list(thresholds)
+    crossed[4], crossed[5] = 1.82, 1.78
+    assert measure.min_spacing_mv(crossed) == pytest.approx(-40.0)
+
+
+def test_expected_counts_of_the_five_levels():
+    assert [measure.expected_count(rail) for rail in (1.60, 1.68, 1.76, 1.84, 1.90)] == [0, 2, 4, 6, 7]
+
+
+def test_read_error_both_signs():
+    assert measure.read_error_lanes([0, 2, 4, 6, 7], [0, 2, 4, 6, 7]) == 0
+    assert measure.read_error_lanes([0, 1, 4, 6, 7], [0, 2, 4, 6, 7]) == 1
+    assert measure.read_error_lanes([0, 2, 4, 6, 5], [0, 2, 4, 6, 7]) == 2
+    assert measure.read_error_lanes([2, 2, 4, 6, 7], [0, 2, 4, 6, 7]) == 2
+    with pytest.raises(MeasureError):
+        measure.read_error_lanes([0, 2], [0, 2, 4])
+
+
+def test_crossings_direction():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.8, 1.8, 0.0, 0.0]
+    assert measure.crossings(times, values, 0.9) == pytest.approx([0.5])
+    assert measure.crossings(times, values, 0.9, rising=False) == pytest.approx([2.5])
+
+
+def test_power_of_a_known_load_in_both_directions():
+    times = [index * 1e-7 for index in range(11)]
+    one_volt = [1.0] * 11
+    load = [2e-6] * 11
+    assert measure.power_uw(times, {"vdd": (one_volt, load)}, 0.0, 1e-6) == pytest.approx(2.0)
+    back = [-2e-6] * 11
+    assert measure.power_uw(times, {"vdd": (one_volt, back)}, 0.0, 1e-6) == pytest.approx(-2.0)
+    pins = {"vdd": ([1.8] * 11, [5e-6] * 11), "vmon": ([1.7] * 11, [1e-6] * 11)}
+    assert measure.power_uw(times, pins, 0.0, 1e-6) == pytest.approx(10.7)
+
+
+def test_power_window_average_of_a_pulse():
+    times = [0.0, 1e-7, 1e-7, 2e-7, 1e-6]
+    current = [10e-6, 10e-6, 0.0, 0.0, 0.0]
+    volts = [1.8] * 5
+    assert measure.power_uw(times, {"vdd": (volts, current)}, 0.0, 1e-6) == pytest.approx(1.8)
+
+
+def test_power_rejects_missing_or_garbled_input():
+    times = [0.0, 1e-6]
+    with pytest.raises(MeasureError):
+        measure.power_uw(times, {}, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.power_uw(times, {"vdd": ([1.8], [1e-6, 1e-6])}, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.power_uw(times, {"vdd": ([1.8, 1.8], [1e-6, 1e-6])}, 0.0, 2e-6)
+
+
+def test_cal_cycles_counts_edges_after_release():
+    clock = [index * 1e-7 + 5e-8 for index in range(200)]
+    assert measure.cal_cycles(clock, 1e-6, 1e-6 + 81e-7 + 6e-8) == 82
+    assert measure.cal_cycles(clock, 1e-6, 1e-6 + 81e-7 + 4e-8) == 81
+    with pytest.raises(MeasureError):
+        measure.cal_cycles(clock, 1e-6, None)
+    with pytest.raises(MeasureError):
+        measure.cal_cycles(clock, 1e-6, 5e-7)
+
+
+def test_average_is_exact_for_a_ramp():
+    times = [0.0, 1.0]
+    assert measure.average(times, [0.0, 2.0], 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.average(times, [0.0, 2.0], 0.5, 1.0) == pytest.approx(1.5)
+    assert not math.isnan(measure.average(times, [3.0, 3.0], 0.2, 0.4))
