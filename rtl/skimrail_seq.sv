@@ -23,9 +23,10 @@ module skimrail_seq (
     logic [6:0] trial_bit;
     logic       capture;
 
-    // reset synchroniser
-    // Release is taken through two flops so that every register leaves reset on the same edge,
-    // whatever the phase of rst_n against clk. Assertion stays asynchronous.
+    // reset release
+    // rst_n clears every register at once, but the phase counter waits for the synchronised
+    // release, so the first sample starts on a known edge. The other registers hold their reset
+    // values until the counter moves, so a late release cannot upset them.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta   <= 1'b0;
@@ -37,9 +38,11 @@ module skimrail_seq (
     end
 
     // sample phase and launch
-    // The phase leaves reset at 9 so that the first edge after release opens a sample with launch high.
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase  <= LAST_PHASE;
+            launch <= 1'b0;
+        end else if (!reset_sync_n) begin
             phase  <= LAST_PHASE;
             launch <= 1'b0;
         end else begin
@@ -53,8 +56,8 @@ module skimrail_seq (
     assign trial_bit = 7'(7'd64 >> (step - 4'd1));
 
     // calibration search and capture
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             step     <= 4'd0;
             cal      <= 1'b1;
             code     <= 7'd64;

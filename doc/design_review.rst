@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, the kit's model cards and
+the sign-off manual, and by hand calculation. Each finding below is a failing case that the plan had, the fix
+taken, and the test or run that now covers it. R8 and R9 came from a second reading of the plan and were
+checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - A sense PMOS of 2 um\ :sup:`2` gives 4.1 mV of threshold sigma alone, and a 20-sample sigma scatters by
+       about 16 %, so the seven sigma rows would rarely all pass. Mismatch that moves ``cp`` or ``p`` counts in
+       every lane at a fixed code.
+     - high
+     - Sense PMOS pfet_01v8 of at least 8 um\ :sup:`2`, never lvt. Flip-flop master inverters of at least
+       1 um\ :sup:`2` a device. A budget line for the common terms and a target of 3.5 mV.
+     - ``mismatch`` bench (20 seeds at tt, rows lane0_sigma to lane6_sigma and lane_spacing) and the flip-flop
+       offset run ``make sim-lane-dff-offset``. Status: see the results table in the README.
+   * - R2
+     - Power averaged over a window that held a rail step counts the recharge of the 2 nF rail decoupling
+       (about 54 uW, negative after a downward step). ``clk`` drove 2 fF where 100 fF of sequencer clock was
+       budgeted.
+     - high
+     - Zero-volt probes at the IP's own ``vdd``, ``vmon`` and ``vref`` pins. Six samples at 1.80 V after
+       calibration, power over the last five. ``clk`` loaded with about 100 fF of kit clock-cell inputs.
+     - ``system`` bench power_uw at tt, and ``test_power_of_a_known_load_in_both_directions`` in
+       tests/cases/test_measure.py.
+   * - R3
+     - Legs that add current give a delay of 1/(m + 127 - code), so range and LSB cannot both hold, and an
+       NMOS-starved line calibrates near code 8 at ff_hot.
+     - high
+     - The rising ``cp`` edge is starved by PMOS legs of the sense device's flavour and length into MIM-loaded
+       nodes, one stage a bit, so delay is linear in the code.
+     - ``make sim-delay-line-corners`` (all 128 codes at three corners: monotonic, LSB, range), the stretch row
+       calibrated_code, and the ``thresholds`` bench at ss_cold and ff_hot.
+   * - R4
+     - A row with only a maximum fails an error that meets it by being negative.
+     - medium
+     - Every judged error is a magnitude. Signed values are printed as ``*_signed_mv``, which no row uses.
+     - tests/cases/test_measure.py, errors of both signs with known answers, and missing or garbled input.
+   * - R5
+     - Kind models runs no DRC, LVS or extraction, so a dirty array could pass.
+     - high
+     - A configuration of kind analog for the drawn sense array, with one row on the array alone.
+     - Not built yet. It comes with the layout, and stands in signoff/pending.
+   * - R6
+     - Half a unit of lane 0's load moves its threshold 5 to 7.6 mV, and adjacent lanes rounded in opposite
+       directions lose about 10 mV of spacing.
+     - medium
+     - One 1.0 um trim unit a lane for half-unit steps, and rounding that never opposes on adjacent lanes.
+     - ``thresholds`` bench lane thresholds at tt, and the lane_spacing row.
+   * - R7
+     - The mismatch bench needs 42 to 49 single-sample runs a seed, about 75 s a sample, not 30.
+     - budget
+     - 75 s a sample, and the whole CI run planned at about 25 minutes on 8 cores.
+     - The CI time of each bench, recorded in the README.
+   * - R8
+     - The line runs from ``vdd`` but lane 3 is calibrated at a fixed 1.74 V. A slow part at 0 C and 1.89 V needs
+       a delay factor of 1.26 against typical, which an LSB of 0.4 % (code 127 gives 1.252) cannot reach, so the
+       search ends at 127 with ``cal_fail`` set. The locked corners pair slow with 1.71 V and miss it.
+     - high
+     - The LSB is raised to 0.6 % of T(64), which still keeps quantisation under 1 % of delay. Calibration
+       cases at ss, 0 C, 1.89 V and at ff, 100 C, 1.71 V.
+     - ``make sim-delay-line-corners`` gives the range. The two crossing cases stand in signoff/pending until
+       they run.
+   * - R9
+     - ``cal_cycles`` is about 82 whatever code the sequencer finds, and a code 18 LSB low still reads the five
+       levels within one lane, so no binding row catches a calibration that converged to the wrong code.
+     - high
+     - The system bench reports ``cal_cycles`` only for a calibration that converged: ``cal_fail`` clear, and
+       lane 3 at the final code reading 0 at 1.725 V and 1 at 1.755 V on ``vmon``. Otherwise it prints the run's
+       cycle count plus one, which fails the 128-cycle row.
+     - ``system`` bench (samples 32 and 35) and its post script.
