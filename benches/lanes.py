@@ -22,6 +22,9 @@ LAUNCH_NS = 3.0
 STOP_NS = 40.0
 SWEEP = [round(1.60 + 0.01 * step, 3) for step in range(31)]
 BISECTIONS = 5
+# mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
+MISMATCH_BRACKET = 0.016
+MISMATCH_BISECTIONS = 6
 # fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical
 TYPICAL_CODE = int(os.environ.get("SKIMRAIL_TYPICAL_CODE", "64"))
 
@@ -89,12 +92,12 @@ class LaneBench:
             return bits[MIDDLE] == 1
         return measure.search_code(lane3_reads_one)
 
-    def threshold(self, lane, low, high, code):
+    def threshold(self, lane, low, high, code, steps=BISECTIONS):
         """Bisect one lane between a rail that reads 0 and one that reads 1."""
         def reads_one(rail):
             bits, die_rail = self.sample(rail, code)
             return bits[lane] == 1, die_rail
-        return measure.bisect_threshold(reads_one, low, high, BISECTIONS)
+        return measure.bisect_threshold(reads_one, low, high, steps)
 
 
 def run_thresholds(bench):
@@ -112,25 +115,25 @@ def run_thresholds(bench):
     return code, bubbles, thresholds
 
 
-def widen(bench, lane, low, high, code):
-    """A lane that does not flip inside the sweep is bracketed outside it, 100 mV at a time."""
+def widen(bench, lane, low, high, code, step=0.1):
+    """A lane that does not flip inside its bracket is bracketed outside it, one step at a time."""
     for _ in range(3):
         if low is not None and high is not None:
             return low, high
         if low is None:
-            probe = high - 0.1
+            probe = high - step
             if bench.sample(probe, code)[0][lane] == 0:
                 low = probe
             else:
                 high = probe
         else:
-            probe = low + 0.1
+            probe = low + step
             if bench.sample(probe, code)[0][lane] == 1:
                 high = probe
             else:
                 low = probe
     if low is None or high is None:
-        raise SimulationError(f"lane {lane} does not flip within 0.3 V of the sweep")
+        raise SimulationError(f"lane {lane} does not flip within {3 * step:.3f} V of its bracket")
     return low, high
 
 
@@ -138,13 +141,13 @@ def run_mismatch(bench, code):
     thresholds = []
     for lane in range(LANES):
         nominal = measure.NOMINAL_V[lane]
-        low, high = nominal - 0.032, nominal + 0.032
+        low, high = nominal - MISMATCH_BRACKET, nominal + MISMATCH_BRACKET
         if bench.sample(low, code)[0][lane] == 1:
             low, high = None, low
         elif bench.sample(high, code)[0][lane] == 0:
             low, high = high, None
-        low, high = widen(bench, lane, low, high, code)
-        thresholds.append(bench.threshold(lane, low, high, code))
+        low, high = widen(bench, lane, low, high, code, step=2 * MISMATCH_BRACKET)
+        thresholds.append(bench.threshold(lane, low, high, code, MISMATCH_BISECTIONS))
     return thresholds
 
 

@@ -26,7 +26,7 @@ ainputs [clk_a rst_a] [clk rst_n] bridge_in
 adut [zero zero zero q3 one one one rst_n clk]
 + [cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +  code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_d launch_d] sequencer
-.model sequencer d_cosim simulation="./skimrail_seq_cosim.so" delay=100p
+.model sequencer d_cosim simulation="build/rtl/skimrail_seq_cosim.so" delay=100p
 
 * outputs back to analog
 aout [cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d

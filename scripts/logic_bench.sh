@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$work"
+cd "$work"
+
+# one compile and one run for each bench, each under its own time limit
+run_bench() {
+    local name=$1 bench=$2
+    if ! timeout 60 iverilog -g2012 -o "$name.vvp" "$root/rtl/skimrail_seq.sv" "$root/$bench" > "$name.compile.log" 2>&1; then
+        cat "$name.compile.log" >&2
+        echo "logic_bench: $bench does not compile" >&2
+        exit 1
+    fi
+    if ! timeout 20 vvp -n "$name.vvp" > "$name.log" 2>&1; then
+        tail -n 20 "$name.log" >&2
+        echo "logic_bench: $bench crashed, stopped or timed out" >&2
+        exit 1
+    fi
+}
+
+figure() {
+    local name=$1 log=$2 line
+    line=$(grep -E "^$name = [0-9]+\$" "$log" | tail -n 1 || true)
+    if [ -z "$line" ]; then
+        tail -n 20 "$log" >&2
+        echo "logic_bench: $log has no $name line" >&2
+        exit 1
+    fi
+    echo "$line"
+}
+
+run_bench sequencer rtl/tb/skimrail_seq_tb.sv
+run_bench reset rtl/tb/skimrail_seq_reset_tb.sv
+
+grep '^FAIL' sequencer.log | head -n 20 >&2 || true
+grep '^unknown output' reset.log | head -n 20 >&2 || true
+
+figure failures sequencer.log
+figure unknown_outputs reset.log
