@@ -54,12 +54,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--vdd", type=float, help="clean supply other than the corner's, for crossing runs")
     parser.add_argument("-o", "--output", type=pathlib.Path)
     args = parser.parse_args()
     table = corners()
     if args.corner not in table:
         sys.exit(f"unknown corner {args.corner!r}; known: {', '.join(table)}")
-    text = header(table[args.corner], args.seed)
+    corner = dict(table[args.corner])
+    if args.vdd is not None:
+        corner.update(name=f"{args.corner} at {args.vdd} V", vdd=args.vdd)
+    text = header(corner, args.seed)
     if args.output:
         args.output.parent.mkdir(parents=True, exist_ok=True)
         args.output.write_text(text)

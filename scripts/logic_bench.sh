@@ -9,12 +9,12 @@ cd "$work"
 # one compile and one run for each bench, each under its own time limit
 run_bench() {
     local name=$1 bench=$2
-    if ! timeout 60 iverilog -g2012 -o "$name.vvp" "$root/rtl/skimrail_seq.sv" "$root/$bench" > "$name.compile.log" 2>&1; then
+    if ! timeout 5 iverilog -g2012 -o "$name.vvp" "$root/rtl/skimrail_seq.sv" "$root/$bench" > "$name.compile.log" 2>&1; then
         cat "$name.compile.log" >&2
         echo "logic_bench: $bench does not compile" >&2
         exit 1
     fi
-    if ! timeout 20 vvp -n "$name.vvp" > "$name.log" 2>&1; then
+    if ! timeout 10 vvp -n "$name.vvp" > "$name.log" 2>&1; then
         tail -n 20 "$name.log" >&2
         echo "logic_bench: $bench crashed, stopped or timed out" >&2
         exit 1
