@@ -19,7 +19,7 @@ LANES = 7
 MIDDLE = 3
 
 LAUNCH_NS = 3.0
-STOP_NS = 40.0
+STOP_NS = 25.0
 SWEEP = [round(1.60 + 0.01 * step, 3) for step in range(31)]
 BISECTIONS = 5
 # mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
@@ -47,7 +47,7 @@ vclock clock_source 0 pulse(0 {{vdd}} 2n 1n 1n 49n 100n)
 vlaunch launch_src 0 pulse(0 {{vdd}} {LAUNCH_NS}n 100p 100p 100n 1u)
 vcal cal_src 0 dc 0
 {code_sources}
-.options method=gear reltol=1e-4
+.options method=gear
 .end
 """
 
@@ -77,7 +77,7 @@ class LaneBench:
         for bit in range(LANES):
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vcode{bit} dc={level}")
-        self.spice.command(f"tran 20p {STOP_NS}n 0 100p")
+        self.spice.command(f"tran 20p {STOP_NS}n 0 250p")
         self.samples += 1
         bits = []
         for lane in range(LANES):

@@ -95,8 +95,9 @@ def figures(waves, vdd):
                      for bit in range(7)]
         result["cal_code"] = sum(bit << index for index, bit in enumerate(code_bits))
         cal_fail = measure.logic_level(level_at(times, waves["v(cal_fail_a)"], done + 20e-9), vdd)
-        if done > launches[FIRST_NORMAL_SAMPLE]:
-            raise MeasureError("cal_done rose after the first normal sample had started")
+        # cal_done rises on the capture of the first normal sample, before the next launch
+        if not launches[FIRST_NORMAL_SAMPLE] < done < launches[FIRST_NORMAL_SAMPLE + 1]:
+            raise MeasureError("cal_done did not rise within the first normal sample")
     result["cal_fail"] = cal_fail
 
     reads, expected = [], []

@@ -10,7 +10,7 @@ LANES = 7
 MIDDLE = 3
 
 # whole 1.5 um units and the 1.0 um trim unit (about half a unit) of each lane
-UNITS = [28, 31, 34, 38, 42, 47, 53]
+UNITS = [26, 30, 34, 38, 43, 47, 52]
 TRIMS = [0, 0, 0, 0, 0, 0, 0]
 
 # estimated wiring until the array is extracted
