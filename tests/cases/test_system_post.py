@@ -11,8 +11,8 @@ from measure import MeasureError  # noqa: E402
 VDD = 1.8
 STEP = 10e-9
 RELEASE = 1.0e-6
-FIRST_LAUNCH = 1.32e-6
-DONE = 9.26e-6
+FIRST_LAUNCH = 1.22e-6
+DONE = 9.43e-6
 RAIL = {17: 1.60, 20: 1.68, 23: 1.76, 26: 1.84, 29: 1.90, 32: 1.725, 35: 1.755}
 
 
@@ -67,8 +67,8 @@ def test_known_reads_code_and_cycles(tmp_path):
     assert figures["read_error_lanes"] == 0
     assert figures["cal_code"] == 77
     assert figures["cal_fail"] == 0
-    # edges at 50 ns past each 100 ns from 1.05 us to 9.25 us
-    assert figures["cal_cycles"] == 83
+    # edges at 50 ns past each 100 ns from 1.05 us to 9.35 us
+    assert figures["cal_cycles"] == 84
     assert figures["power_vdd_uw"] == pytest.approx(9.0, rel=1e-3)
     assert figures["power_vmon_uw"] == pytest.approx(1.8, rel=1e-3)
     assert figures["power_uw"] == pytest.approx(10.8, rel=1e-3)
@@ -111,3 +111,9 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
     (tmp_path / "system.txt").write_text(short)
     with pytest.raises(MeasureError):
         system_post.figures(system_post.read_waveforms(tmp_path / "system.txt"), VDD)
+
+
+def test_late_cal_done_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "DONE", 10.43e-6)
+    with pytest.raises(MeasureError):
+        run(tmp_path, synthetic())
