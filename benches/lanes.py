@@ -47,7 +47,8 @@ vclock clock_source 0 pulse(0 {{vdd}} 2n 1n 1n 49n 100n)
 vlaunch launch_src 0 pulse(0 {{vdd}} {LAUNCH_NS}n 100p 100p 100n 1u)
 vcal cal_src 0 dc 0
 {code_sources}
-.options method=gear
+* a tight truncation error keeps the slow delay-line ramps from scattering cp by tens of ps
+.options method=gear trtol=1
 .end
 """
 

@@ -8,7 +8,8 @@
 xinput_p edge_base in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput_n edge_base in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* base stage: four legs always on; its unit count sets T(64) at about 0.1 ns a unit
+* base stage: four legs always on; its unit count sets T(64) at about 0.1 ns a unit, and 5.5 units
+* centre the calibrated codes of the slow and fast corners inside 10 to 117
 * every leg is w 1 l 2, the sense pfet's length and one width bin, so leg ratios hold over corners
 xbase_leg0 source_base vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbase_leg1 source_base vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,6 +22,8 @@ xbase_unit0 ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbase_unit1 ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbase_unit2 ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbase_unit3 ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xbase_unit4 ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xbase_trim ramp_base vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * receivers of about 1 um^2 a device for matching, with a strong nmos so the next switch turns on fast
 xbase_receive_p edge_bit0 ramp_base vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.65 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbase_receive_n edge_bit0 ramp_base vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
