@@ -29,7 +29,8 @@ signoff: build
 test: build unit signoff
 
 demo: build
-	signoff sim signoff/skimrail.toml system --corner tt
+	signoff sim signoff/skimrail.toml system --corner tt --out build/demo
+	@grep -E '^(cal_code|cal_fail|cal_cycles|read_[0-9]+mv|lane3_at_[0-9]+mv|power_uw) = ' build/demo/spec/system/tt/post.log
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ BISECTIONS = 5
 MISMATCH_BRACKET = 0.016
 MISMATCH_BISECTIONS = 6
 # fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical
-TYPICAL_CODE = 107
+TYPICAL_CODE = 67
 
 
 def deck_text(header, netlist):

@@ -1,6 +1,6 @@
 DELAY_LINE_RUN := build/delay_line
 DELAY_LINE_CELLS := $(CURDIR)/cells/delay_line.spice $(CURDIR)/cells/clock_buffers.spice \
-	/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	$(CURDIR)/benches/blocks/delay_line_circuit.sp
 
 .PHONY: delay-line-typ delay-line-codes

@@ -2,6 +2,7 @@
 """Delay of the line at all 128 codes at one corner, and its linearity."""
 import argparse
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -9,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CODES = 128
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 LINE = re.compile(r"^code\s+(\S+)\s+(\S+)\s*$")
 
 
