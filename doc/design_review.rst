@@ -22,8 +22,9 @@ checked against the circuit as built.
      - high
      - Sense PMOS pfet_01v8 of at least 8 um\ :sup:`2`, never lvt. Flip-flop master inverters of at least
        1 um\ :sup:`2` a device. A budget line for the common terms and a target of 3.5 mV.
-     - ``mismatch`` bench (20 seeds at tt, rows lane0_sigma to lane6_sigma and lane_spacing) and the flip-flop
-       offset run ``make sim-lane-dff-offset``. Status: see the results table in the README.
+     - ``mismatch`` bench (20 seeds at tt, rows lane0_sigma to lane6_sigma and lane_spacing), results in the
+       README. The flip-flop offset run ``make lane-dff-offset`` (tt, seeds 1 to 20) gave 19.4 ps of decision
+       offset sigma, 1.43 mV of lane threshold against the 2.0 mV budgeted.
    * - R2
      - Power averaged over a window that held a rail step counts the recharge of the 2 nF rail decoupling
        (about 54 uW, negative after a downward step). ``clk`` drove 2 fF where 100 fF of sequencer clock was
@@ -39,8 +40,8 @@ checked against the circuit as built.
      - high
      - The rising ``cp`` edge is starved by PMOS legs of the sense device's flavour and length into MIM-loaded
        nodes, one stage a bit, so delay is linear in the code.
-     - ``make sim-delay-line-corners`` (all 128 codes at three corners: monotonic, LSB, range), the stretch row
-       calibrated_code, and the ``thresholds`` bench at ss_cold and ff_hot.
+     - ``make delay-line-codes`` (all 128 codes at three corners: monotonic, LSB, range), recorded in the
+       README, the stretch row calibrated_code, and the ``thresholds`` bench at ss_cold and ff_hot.
    * - R4
      - A row with only a maximum fails an error that meets it by being negative.
      - medium
@@ -67,10 +68,13 @@ checked against the circuit as built.
        a delay factor of 1.26 against typical, which an LSB of 0.4 % (code 127 gives 1.252) cannot reach, so the
        search ends at 127 with ``cal_fail`` set. The locked corners pair slow with 1.71 V and miss it.
      - high
-     - The LSB is raised to 0.6 % of T(64), which still keeps quantisation under 1 % of delay. Calibration
-       cases at ss, 0 C, 1.89 V and at ff, 100 C, 1.71 V.
-     - ``make sim-delay-line-corners`` gives the range. The two crossing cases stand in signoff/pending until
-       they run.
+     - The LSB is raised from 0.4 % to about 0.56 % of T(64), which keeps quantisation under 1 % of delay, and
+       T(64) is trimmed to centre the slow and fast codes. Calibration cases at ss, 0 C, 1.89 V and at ff,
+       100 C, 1.71 V.
+     - The ``crossings`` bench runs the thresholds bench at both supply crossings in every sign-off run, with
+       the project's own rows calibration_slow_high_supply, calibration_fast_low_supply (codes 1 to 126) and
+       the middle lane error at each. As built, the LSB is 0.55 % to 0.56 % of T(64) and T(64) is trimmed so
+       that the calibrated codes sit between 24 (ss_cold) and 101 (ff_hot).
    * - R9
      - ``cal_cycles`` is about 82 whatever code the sequencer finds, and a code 18 LSB low still reads the five
        levels within one lane, so no binding row catches a calibration that converged to the wrong code.
