@@ -33,7 +33,7 @@ checked against the circuit as built.
      - Zero-volt probes at the IP's own ``vdd``, ``vmon`` and ``vref`` pins. Six samples at 1.80 V after
        calibration, power over the last five. ``clk`` loaded with about 100 fF of kit clock-cell inputs.
      - ``system`` bench power_uw at tt, and ``test_power_of_a_known_load_in_both_directions`` in
-       tests/cases/test_measure.py.
+       tests/cases/test_measure.py. Met: 12.8 uW at tt in the sign-off run recorded in the README.
    * - R3
      - Legs that add current give a delay of 1/(m + 127 - code), so range and LSB cannot both hold, and an
        NMOS-starved line calibrates near code 8 at ff_hot.
@@ -57,7 +57,8 @@ checked against the circuit as built.
        directions lose about 10 mV of spacing.
      - medium
      - One 1.0 um trim unit a lane for half-unit steps, and rounding that never opposes on adjacent lanes.
-     - ``thresholds`` bench lane thresholds at tt, and the lane_spacing row.
+     - ``thresholds`` bench lane thresholds at tt, and the lane_spacing row. Every lane has its trim unit
+       drawn, and lanes 0, 1, 2 and 4 use it. Figures in the README.
    * - R7
      - The mismatch bench needs 42 to 49 single-sample runs a seed, about 75 s a sample, not 30.
      - budget
@@ -82,4 +83,5 @@ checked against the circuit as built.
      - The system bench reports ``cal_cycles`` only for a calibration that converged: ``cal_fail`` clear, and
        lane 3 at the final code reading 0 at 1.725 V and 1 at 1.755 V on ``vmon``. Otherwise it prints the run's
        cycle count plus one, which fails the 128-cycle row.
-     - ``system`` bench (samples 32 and 35) and its post script.
+     - ``system`` bench (samples 32 and 35) and its post script, with tests in
+       tests/cases/test_system_post.py. Met at all three corners: lane 3 read 0 at 1.725 V and 1 at 1.755 V.

@@ -10,8 +10,9 @@ LANES = 7
 MIDDLE = 3
 
 # whole 1.5 um units and the 1.0 um trim unit (about half a unit) of each lane
-UNITS = [26, 30, 34, 38, 43, 47, 52]
-TRIMS = [0, 0, 0, 0, 0, 0, 0]
+UNITS = [25, 29, 33, 38, 42, 47, 52]
+# every lane has its trim unit drawn; 1 connects it to ds, 0 leaves both plates on vss
+TRIMS = [1, 1, 1, 0, 1, 0, 0]
 
 # estimated wiring until the array is extracted
 DS_WIRE_FF = 8
@@ -33,8 +34,10 @@ def lane(index):
         f"* load of {size}, graded for {1.62 + 0.04 * index:.2f} V",
     ]
     lines += [f"xunit{index}_{k} {ds} vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5" for k in range(units)]
-    if trim:
-        lines.append(f"xtrim{index} {ds} vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1")
+    top_plate = ds if trim else "vss"
+    if not trim:
+        lines.append("* trim unit drawn and left off")
+    lines.append(f"xtrim{index} {top_plate} vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1")
     lines.append(f"cwire_{ds} {ds} vss {DS_WIRE_FF}f")
     return lines
 

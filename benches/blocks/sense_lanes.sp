@@ -33,13 +33,13 @@ xgate_reference cal 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
 xarray vmon vref 0 p ds0 ds1 ds2 ds3 ds4 ds5 ds6 mon_n ref_n sense_array
 
 * flip-flop input stand-in, bench load only
-cflop0 ds0 0 3f
-cflop1 ds1 0 3f
-cflop2 ds2 0 3f
-cflop3 ds3 0 3f
-cflop4 ds4 0 3f
-cflop5 ds5 0 3f
-cflop6 ds6 0 3f
+cflop0 ds0 0 12f
+cflop1 ds1 0 12f
+cflop2 ds2 0 12f
+cflop3 ds3 0 12f
+cflop4 ds4 0 12f
+cflop5 ds5 0 12f
+cflop6 ds6 0 12f
 
 * ac probes for the lane capacitance, off in the transients
 iprobe0 0 ds0 dc 0 ac 0

@@ -27,7 +27,63 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on transistors from the schematic netlists (the sense array is not drawn yet). The
+sign-off figures come from `signoff run signoff/skimrail.toml` inside `.ci/run` on a clean clone of main,
+2026-12-23, whose verdict was SIGNOFF OPEN with the rows of `signoff/pending` open.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| middle lane error (thresholds) | at most 15 mV | 0.47 mV | 2.34 mV | 1.41 mV |
+| worst lane error (thresholds) | at most 40 mV | 11.1 mV | 18.3 mV | 7.7 mV |
+| codes with a bubble, 31-step sweep (thresholds) | 0 | 0 | 0 | 0 |
+| five-level read error (system) | at most 1 lane | 0 | 0 | 0 |
+| calibration cycles, converged (system) | at most 128 | 85 | 85 | 85 |
+| average power at the pins (system) | at most 20 uW | 12.8 uW | not judged | not judged |
+| calibrated code, stretch (system) | 10 to 117 | 67 | 24 | 101 |
+| least adjacent spacing, 20 seeds (mismatch) | at least 15 mV | 25.0 mV | | |
+| worst lane sigma, 20 seeds (mismatch) | at most 5 mV | 4.37 mV (lane 5) | | |
+| sequencer bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
+| model against transistors | at most 10 mV | not built | | |
+| sequencer flow: routing, setup and hold slack | 0, at least 0 | not built | | |
+
+The lane thresholds at tt are 1631.1, 1668.9, 1705.5, 1740.5, 1783.9, 1815.8 and 1854.2 mV for lanes 0 to 6.
+The lane sigmas over the 20 seeds are 3.07, 3.17, 3.31, 2.56, 3.81, 4.37 and 3.77 mV. The system bench at tt
+read 0, 2, 4, 6 and 7 lanes at 1.60, 1.68, 1.76, 1.84 and 1.90 V, and lane 3 at the calibrated code read 0 at
+1.725 V and 1 at 1.755 V. Power at tt splits into 7.15 uW from `vdd`, 5.69 uW from `vmon` and nothing
+measurable from `vref`.
+
+The supply crossings that the locked corners leave out run in the same sign-off as the project's own rows
+(`crossings` bench). Slow silicon at 0 C and 1.89 V calibrates at code 91 with a middle lane error of 0.47 mV,
+and fast silicon at 100 C and 1.71 V at code 50 with 2.03 mV.
+
+### Block runs
+
+| Run | Corner | Result |
+|---|---|---|
+| `make delay-line-codes` | tt | T(0) 3.60 ns, T(64) 5.65 ns, T(127) 7.64 ns, LSB 0.563 % of T(64), steps from -0.20 to 1.36 LSB |
+| `make delay-line-codes` | ss_cold | T(0) 6.11 ns, T(64) 9.49 ns, T(127) 12.78 ns, LSB 0.553 %, steps from -0.33 to 1.15 LSB |
+| `make delay-line-codes` | ff_hot | T(0) 2.29 ns, T(64) 3.58 ns, T(127) 4.82 ns, LSB 0.557 %, steps from 0.63 to 2.51 LSB |
+| `make lane-dff-offset` | tt, seeds 1 to 20 | decision offset sigma 19.4 ps, 1.43 mV of lane threshold |
+| `make lane-dff-typ` | tt | clock to q 268 ps, 0.97 uW for seven flip-flop inputs |
+
+No step of the delay line falls below -1 LSB at any corner, so the search cannot stop on the wrong side of a
+step. The steps at tt and ss_cold are not all positive (code 96), which the -1 LSB rule allows.
+
+### Sign-off time
+
+The whole `.ci/run` took 11 min 25 s on 8 cores (70 min of CPU). Each ngspice run uses one thread, and the
+times below are wall times of one run while the others ran beside it.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| thresholds | 3 corners | 160 s to 165 s |
+| mismatch | 20 seeds at tt | 121 s to 145 s (71 s alone on an idle core) |
+| system | 3 corners | 265 s to 283 s |
+| crossings | 1, two thresholds runs side by side | 165 s |
+| logic | 1 | 1 s |
+
+The mismatch and thresholds runs exceed their planned CPU budgets of 75 s and 120 s a run when the machine is
+full, because eight simulations share the memory bandwidth.
 
 ## Ports
 

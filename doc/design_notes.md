@@ -25,3 +25,14 @@ The first whole-circuit runs calibrated at code 107 at tt, 35 at ss_cold and 110
 slower than the lanes at ss_cold and faster at ff_hot, mostly because it runs from `vdd` (1.71 V and 1.89 V)
 while lane 3 is calibrated at 1.74 V. T(64) was raised with the base stage's load so that the slow and fast
 codes sit inside 10 to 117 with room left for the supply crossings.
+
+## Lane grading from whole units
+
+The first grading (28 to 53 units) was computed from lane delay curves with a 3 fF flip-flop stand-in. In the
+whole circuit lane 0 came 34 mV above its nominal threshold and lane 1 19 mV above, because the real
+flip-flop input (about 12 fF), the header and the wiring add a fixed load that weighs most on the smallest
+lane. The counts were recomputed from the measured thresholds with the lane sensitivity (about 3 per volt at
+1.64 V and 2.3 per volt at 1.86 V). Whole units alone then left lane 0 at +11 mV and lane 1 at +9 mV at tt and
++18 mV at ss_cold, so the trim units of lanes 0, 1, 2 and 4 were connected in place of one whole unit each,
+which balanced the slow and fast corners (worst lane error 6.4 mV at tt, 13.6 mV at ss_cold, 7.7 mV at ff_hot,
+`signoff sim` thresholds runs).
