@@ -34,26 +34,26 @@ sign-off figures come from `signoff run signoff/skimrail.toml` inside `.ci/run` 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | middle lane error (thresholds) | at most 15 mV | 0.47 mV | 2.34 mV | 1.41 mV |
-| worst lane error (thresholds) | at most 40 mV | 11.1 mV | 18.3 mV | 7.7 mV |
+| worst lane error (thresholds) | at most 40 mV | 6.4 mV | 13.6 mV | 7.7 mV |
 | codes with a bubble, 31-step sweep (thresholds) | 0 | 0 | 0 | 0 |
 | five-level read error (system) | at most 1 lane | 0 | 0 | 0 |
 | calibration cycles, converged (system) | at most 128 | 85 | 85 | 85 |
 | average power at the pins (system) | at most 20 uW | 12.8 uW | not judged | not judged |
 | calibrated code, stretch (system) | 10 to 117 | 67 | 24 | 101 |
-| least adjacent spacing, 20 seeds (mismatch) | at least 15 mV | 25.0 mV | | |
-| worst lane sigma, 20 seeds (mismatch) | at most 5 mV | 4.37 mV (lane 5) | | |
+| least adjacent spacing, 20 seeds (mismatch) | at least 15 mV | 24.0 mV | | |
+| worst lane sigma, 20 seeds (mismatch) | at most 5 mV | 4.63 mV (lane 4) | | |
 | sequencer bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
 | model against transistors | at most 10 mV | not built | | |
 | sequencer flow: routing, setup and hold slack | 0, at least 0 | not built | | |
 
-The lane thresholds at tt are 1631.1, 1668.9, 1705.5, 1740.5, 1783.9, 1815.8 and 1854.2 mV for lanes 0 to 6.
-The lane sigmas over the 20 seeds are 3.07, 3.17, 3.31, 2.56, 3.81, 4.37 and 3.77 mV. The system bench at tt
+The lane thresholds at tt are 1626.4, 1664.2, 1700.8, 1740.5, 1778.0, 1815.8 and 1854.5 mV for lanes 0 to 6.
+The lane sigmas over the 20 seeds are 3.09, 2.70, 3.38, 3.80, 4.63, 3.14 and 3.63 mV. The system bench at tt
 read 0, 2, 4, 6 and 7 lanes at 1.60, 1.68, 1.76, 1.84 and 1.90 V, and lane 3 at the calibrated code read 0 at
-1.725 V and 1 at 1.755 V. Power at tt splits into 7.15 uW from `vdd`, 5.69 uW from `vmon` and nothing
+1.725 V and 1 at 1.755 V. Power at tt splits into 7.15 uW from `vdd`, 5.65 uW from `vmon` and nothing
 measurable from `vref`.
 
 The supply crossings that the locked corners leave out run in the same sign-off as the project's own rows
-(`crossings` bench). Slow silicon at 0 C and 1.89 V calibrates at code 91 with a middle lane error of 0.47 mV,
+(`crossings` bench). Slow silicon at 0 C and 1.89 V calibrates at code 91 with a middle lane error of 0.78 mV,
 and fast silicon at 100 C and 1.71 V at code 50 with 2.03 mV.
 
 ### Block runs
@@ -71,19 +71,20 @@ step. The steps at tt and ss_cold are not all positive (code 96), which the -1 L
 
 ### Sign-off time
 
-The whole `.ci/run` took 11 min 25 s on 8 cores (70 min of CPU). Each ngspice run uses one thread, and the
+The whole `.ci/run` took 11 min 27 s on 8 cores (70 min of CPU). Each ngspice run uses one thread, and the
 times below are wall times of one run while the others ran beside it.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| thresholds | 3 corners | 160 s to 165 s |
-| mismatch | 20 seeds at tt | 121 s to 145 s (71 s alone on an idle core) |
-| system | 3 corners | 265 s to 283 s |
-| crossings | 1, two thresholds runs side by side | 165 s |
+| thresholds | 3 corners | 152 s to 166 s |
+| mismatch | 20 seeds at tt | 117 s to 131 s (71 s alone on an idle core) |
+| system | 3 corners | 295 s to 305 s |
+| crossings | 1, two thresholds runs side by side | 188 s |
 | logic | 1 | 1 s |
 
-The mismatch and thresholds runs exceed their planned CPU budgets of 75 s and 120 s a run when the machine is
-full, because eight simulations share the memory bandwidth.
+The mismatch, thresholds and system runs exceed their planned CPU budgets of 75 s, 120 s and 300 s a run when
+the machine is full, because eight simulations share the cores' caches and memory bandwidth. The budgets are
+planning figures and gate nothing, and the whole run stays inside the specification's aim of 30 minutes.
 
 ## Ports
 
@@ -129,7 +130,8 @@ every failure is on the list in `signoff/pending`, which is printed at the end o
 `.ci/run` installs what the build needs and calls `make test`. It also needs ngspice 45 with its shared library
 and `vlnggen`, Verilator, Icarus Verilog, Python 3.11 and the sky130A kit under `PDK_ROOT`, which come with the
 machine. Block-level runs are make targets of their own: `make delay-line-typ`, `make delay-line-codes`,
-`make lane-dff-typ`, `make lane-dff-offset`, `make logic-bench`, `make cosim-smoke` and `make crossings`.
+`make lane-dff-typ`, `make lane-dff-offset`, `make sense-array-typ`, `make vref-decap-typ`, `make logic-bench`,
+`make cosim-smoke` and `make crossings`.
 
 ## Files
 

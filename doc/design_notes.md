@@ -36,3 +36,43 @@ lane. The counts were recomputed from the measured thresholds with the lane sens
 +18 mV at ss_cold, so the trim units of lanes 0, 1, 2 and 4 were connected in place of one whole unit each,
 which balanced the slow and fast corners (worst lane error 6.4 mV at tt, 13.6 mV at ss_cold, 7.7 mV at ff_hot,
 `signoff sim` thresholds runs).
+
+## Lane flip-flop: Slow input stage
+
+With the input inverter and both master inverters drawn at W 1 um and L 1 um, the input inverter could not discharge the master's 1 um^2 gates fast enough on a 0.18 V/ns ramp. The decision fell at d of 1.16 V, 2.7 ns after d crossed the DC switching point. The input nmos was redrawn at W 2 um and L 0.5 um (the same area, four times the W/L) with a weak long pmos, and the master loop was skewed towards the falling din. The decision level is now 0.92 V and the setup from the DC switching point 1.7 ns.
+
+## Lane flip-flop: Arbitrary slave state at the operating point
+
+The slave holds while cp is low, so the operating point left q at an arbitrary level and the clock-to-q measure found no rising edge. The block testbench now gives cp a short pulse before the launch, which clears q to 0.
+
+## Lane flip-flop: Reparsing on every bisection step
+
+Each `alterparam` and `reset` reloaded the kit models, about 5 s a step, and the first typical run took almost 5 minutes. The bisection now alters the cp source vector directly, with no reset.
+
+## Lane flip-flop: Power of the matching-sized gates
+
+The 1 um^2 input and master devices put about 50 fF of switched capacitance on vdd, and it is charged once a sample whatever the lane reads. With the crowbar current, this gives 0.97 uW for seven lanes at 1 MS/s (`make lane-dff-typ`, tt, data_seven_uw), against the 0.5 uW budgeted for the input crowbar. It is not fixed, since the sizes are set by the matching rule.
+
+## Delay line: Too many legs on bit 6
+
+Bit 6 drawn as two legs on and fourteen switched, on 11.5 units, stepped ×1.77 from tt to ss_cold and ×0.57 to ff_hot, against about ×1.64 and ×0.62 for bits 3 to 5, which left the step at code 64 at −8.9 LSB at ff_hot. The fast state of a stage with many legs is held back by its switch and receiver, which do not follow the legs over corners, so bit 6 was redrawn as one leg on and seven switched on a smaller load.
+
+## Delay line: Slow receivers
+
+With 1 um² receivers of l 1 um each stage carried about 0.26 ns of fixed delay and T(0) came to 4.1 ns against 3.4 ns. A receiver nmos of w 2 um and l 0.5 um removed most of it.
+
+## Delay line: Light load on the last receiver
+
+The last receiver drives only the CP driver's input, so its delay on the slow bit-6 ramp was 150 ps shorter than in the stage characterisation. The 5 fF wire estimate on `line` was added and bit 6 was retuned with it in place.
+
+## Delay line: Delay scatter from the time step
+
+With a 50 ps maximum step and reltol 1e-3 the measured delays scattered by about 6 ps (0.3 LSB at ff_hot), so the small bits looked up to twice too large or small at the corners. Both decks now use reltol 1e-4 and a 20 ps maximum step.
+
+## Delay line: Coupling between delay stages
+
+A set bit makes a slow falling edge into the next stage's switch, which slows that stage's fast state. The bit-5 step is therefore about 1 LSB smaller with bit 6 set (code 96) than with it clear (code 32). The weights of bits 5 and 6 were centred between the two cases with the two trim capacitors.
+
+## Delay line: Slow P driver
+
+The first P driver (8 um of nmos, a 2 um predriver pull-up) gave a 307 ps fall on 650 fF. The final stage was raised to 14 um and the predriver pull-up to 4 um.
