@@ -22,8 +22,8 @@ The clock buffers hold the clock receiver (two inverters), the P driver (three i
 
 ## Results
 
-Figures from `make delay-line-codes` (tt, ss_cold, ff_hot) with the base stage as drawn now, and from
-`make delay-line-typ` (tt) with the base stage at 4 units, all on transistors with the kit's corner models.
+Figures from `make delay-line-codes` (tt, ss_cold, ff_hot) and `make delay-line-typ` (tt), all on transistors
+with the kit's corner models.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Figures from `make delay-line-codes` (tt, ss_cold, ff_hot) with the base stage a
 |---|---|
 | launch rising to `p` falling | 0.198 ns |
 | `p` fall, 90% to 10% | 182 ps |
-| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.47 µW |
+| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.49 µW |
 | P and CP drivers with their loads | 2.52 µW |
 | clock receiver at 10 MHz | 3.12 µW |
 
