@@ -8,8 +8,10 @@ sense-array-typ:
 	@$(PYTHON) scripts/corner_header.py tt -o $(BLOCK_RUN)/sense_array/corner.spice
 	@sed '/^\.include .*\.spice$$/d' cells/sense_inverter.spice cells/header_pair.spice cells/sense_array.spice \
 		> $(BLOCK_RUN)/sense_array/sense_array_netlist.spice
-	@cd $(BLOCK_RUN)/sense_array && sed 's#/opt/pdk#$(PDK_ROOT)#' $(CURDIR)/benches/blocks/sense_lanes.sp > sense_lanes.sp \
-		&& ngspice -b sense_lanes.sp > run.log 2>&1 || { tail -n 30 run.log; exit 1; }
+	@echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+		>> $(BLOCK_RUN)/sense_array/sense_array_netlist.spice
+	@cd $(BLOCK_RUN)/sense_array && ngspice -b $(CURDIR)/benches/blocks/sense_lanes.sp > run.log 2>&1 \
+		|| { tail -n 30 run.log; exit 1; }
 	@grep -E '^(supply_v|delay|header_drop) ' $(BLOCK_RUN)/sense_array/run.log
 
 vref-decap-typ:

@@ -6,6 +6,7 @@ lane-dff-typ:
 	@mkdir -p $(LANE_DFF_RUN)
 	@python3 scripts/corner_header.py tt -o $(LANE_DFF_RUN)/corner.spice
 	@for cell in lane_dff sense_inverter header_pair; do echo ".include $(CURDIR)/cells/$$cell.spice"; done > $(LANE_DFF_RUN)/cells.spice
+	@echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> $(LANE_DFF_RUN)/cells.spice
 	@cd $(LANE_DFF_RUN) && ngspice -b $(CURDIR)/benches/blocks/lane_dff.sp > run.log 2>&1 \
 		|| { tail -n 30 run.log; echo "lane-dff-typ: ngspice failed"; exit 1; }
 	@grep -E '^[a-z_]+ = [-+0-9.eE]+$$' $(LANE_DFF_RUN)/run.log

@@ -2,6 +2,7 @@
 """Decision offset of the lane flip-flop over fixed mismatch seeds at typical."""
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
 import statistics
@@ -11,6 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "lane_dff.sp"
 CELLS = ["lane_dff", "sense_inverter", "header_pair"]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.MULTILINE)
 
 
@@ -20,7 +22,8 @@ def run(folder, seed):
     if seed is not None:
         command += ["--seed", str(seed)]
     subprocess.run(command, check=True)
-    (folder / "cells.spice").write_text("".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS))
+    includes = [ROOT / "cells" / f"{cell}.spice" for cell in CELLS] + [KIT_CELLS]
+    (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in includes))
     result = subprocess.run(
         ["ngspice", "-b", "-D", "decision_only", str(DECK)],
         cwd=folder, capture_output=True, text=True, timeout=900,
@@ -39,6 +42,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "lane_dff" / "offset")
     args = parser.parse_args()
+    if args.seeds < 2:
+        parser.error("a sigma needs at least two seeds")
 
     seeds = [None] + list(range(1, args.seeds + 1))
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

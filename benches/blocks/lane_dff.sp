@@ -1,7 +1,6 @@
 * lane flip-flop decision time against a sense lane ramp, found by bisection on the cp delay
 .include corner.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 vsupply vdd_pad 0 dc {vdd}

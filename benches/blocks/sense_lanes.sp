@@ -1,7 +1,6 @@
 * sense array lane delays against the rail, and the lane thresholds after lane 3 is aligned on the reference
 .include corner.spice
 .include sense_array_netlist.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * clean supply
 vsupply vdd 0 dc {vdd}
