@@ -22,6 +22,9 @@ LAUNCH_NS = 3.0
 STOP_NS = 25.0
 SWEEP = [round(1.60 + 0.01 * step, 3) for step in range(31)]
 BISECTIONS = 5
+# the rail is held well below the reference while lane 3 calibrates, so a reference path that is open or on
+# the wrong lane moves the middle lane
+CALIBRATION_RAIL = 1.60
 # mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
 MISMATCH_BRACKET = 0.016
 MISMATCH_BISECTIONS = 6
@@ -89,7 +92,7 @@ class LaneBench:
 
     def calibrate(self):
         def lane3_reads_one(code):
-            bits, _ = self.sample(self.vref, code, cal=True)
+            bits, _ = self.sample(CALIBRATION_RAIL, code, cal=True)
             return bits[MIDDLE] == 1
         return measure.search_code(lane3_reads_one)
 
