@@ -108,6 +108,7 @@ def figures(waves, vdd):
         reads.append(sum(bits))
         expected.append(measure.expected_count(rail))
         result[f"read_{round(level * 1000)}mv"] = sum(bits)
+        result[f"die_rail_{round(level * 1000)}mv_mv"] = rail * 1e3
         result[f"bubble_{round(level * 1000)}mv"] = 0 if measure.is_thermometer(bits) else 1
     result["read_error_lanes"] = measure.read_error_lanes(reads, expected)
 

@@ -16,7 +16,7 @@ DONE = 9.43e-6
 RAIL = {17: 1.60, 20: 1.68, 23: 1.76, 26: 1.84, 29: 1.90, 32: 1.725, 35: 1.755}
 
 
-def synthetic(reads=None, code=77, cal_fail=0, lane3=(0, 1), vdd_current=5e-6):
+def synthetic(reads=None, code=77, cal_fail=0, lane3=(0, 1), vdd_current=5e-6, rail_offsets=None):
     """A waveform file like the deck's: 10 MHz clock, a launch each microsecond, known reads."""
     reads = reads or {17: 0, 20: 2, 23: 4, 26: 6, 29: 7}
     count = int(37e-6 / STEP)
@@ -29,6 +29,7 @@ def synthetic(reads=None, code=77, cal_fail=0, lane3=(0, 1), vdd_current=5e-6):
         for start, level in RAIL.items():
             if sample >= start - 2:
                 rail = level
+        rail += (rail_offsets or {}).get(sample, 0.0)
         ones = reads.get(sample, 0)
         if sample in (32, 35):
             ones = 3 + lane3[0 if sample == 32 else 1]
@@ -72,6 +73,13 @@ def test_known_reads_code_and_cycles(tmp_path):
     assert figures["power_vdd_uw"] == pytest.approx(9.0, rel=1e-3)
     assert figures["power_vmon_uw"] == pytest.approx(1.8, rel=1e-3)
     assert figures["power_uw"] == pytest.approx(10.8, rel=1e-3)
+
+
+def test_die_rail_of_the_judged_sample(tmp_path):
+    figures = run(tmp_path, synthetic(rail_offsets={19: 0.003, 20: 0.003, 21: -0.004}))
+    assert figures["die_rail_1600mv_mv"] == pytest.approx(1600.0, abs=1e-6)
+    assert figures["die_rail_1680mv_mv"] == pytest.approx(1683.0, abs=1e-6)
+    assert figures["die_rail_1900mv_mv"] == pytest.approx(1900.0, abs=1e-6)
 
 
 def test_read_errors_of_both_signs(tmp_path):
