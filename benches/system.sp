@@ -25,6 +25,10 @@ abridge_out [launch_d cal_d code0_d code1_d code2_d code3_d code4_d code5_d code
 .model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
+* gear, as in the lane benches, because with the trapezoidal rule the calibrated code moved by
+* several LSB with the step and tolerance settings
+.options method=gear trtol=1
+
 .control
 save v(clk) v(rst_n_a) v(launch) v(cal_done_a) v(cal_fail_a) v(valid_a) v(dout0_a) v(dout1_a) v(dout2_a) v(dout3_a) v(dout4_a) v(dout5_a) v(dout6_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vmon) v(vdd) v(vref) i(vpin_vdd) i(vpin_vmon) i(vpin_vref)
 tran 0.2n 36.6u 0 5n
