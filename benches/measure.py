@@ -96,6 +96,25 @@ def threshold_figures(thresholds, reference):
     return figures
 
 
+STEP_V = 0.04
+
+
+def offset_figures(thresholds):
+    """Each lane's threshold against lane 3's, less 40 mV a lane, and the worst of them as a magnitude."""
+    if len(thresholds) != LANES:
+        raise MeasureError(f"{len(thresholds)} lane thresholds, {LANES} expected")
+    if not all(math.isfinite(threshold) for threshold in thresholds):
+        raise MeasureError(f"thresholds {thresholds}")
+    offsets = [(threshold - thresholds[MIDDLE]) - STEP_V * (lane - MIDDLE)
+               for lane, threshold in enumerate(thresholds)]
+    worst = max(offsets, key=abs)
+    figures = {"offset_error_mv": abs(worst) * 1e3, "offset_error_signed_mv": worst * 1e3}
+    for lane, (threshold, offset) in enumerate(zip(thresholds, offsets)):
+        figures[f"lane{lane}_mv"] = threshold * 1e3
+        figures[f"lane{lane}_offset_mv"] = offset * 1e3
+    return figures
+
+
 def min_spacing_mv(thresholds):
     if len(thresholds) < 2:
         raise MeasureError("spacing needs two lanes")

@@ -161,3 +161,37 @@ def test_average_is_exact_for_a_ramp():
     assert measure.average(times, [0.0, 2.0], 0.0, 1.0) == pytest.approx(1.0)
     assert measure.average(times, [0.0, 2.0], 0.5, 1.0) == pytest.approx(1.5)
     assert not math.isnan(measure.average(times, [3.0, 3.0], 0.2, 0.4))
+
+
+def test_offsets_against_lane_three_in_both_signs():
+    graded = [1.600 + 0.04 * lane for lane in range(7)]
+    assert measure.offset_figures(graded)["offset_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    # a common shift of every lane is no offset
+    assert measure.offset_figures([v + 0.013 for v in graded])["offset_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    wide = list(graded)
+    wide[0] -= 0.011
+    wide[6] += 0.007
+    figures = measure.offset_figures(wide)
+    assert figures["offset_error_mv"] == pytest.approx(11.0)
+    assert figures["offset_error_signed_mv"] == pytest.approx(-11.0)
+    assert figures["lane0_offset_mv"] == pytest.approx(-11.0)
+    assert figures["lane6_offset_mv"] == pytest.approx(7.0)
+    wide[0], wide[6] = graded[0] - 0.007, graded[6] + 0.011
+    assert measure.offset_figures(wide)["offset_error_signed_mv"] == pytest.approx(11.0)
+    # lane 3 moved alone moves every offset the other way
+    middle = list(graded)
+    middle[3] += 0.020
+    figures = measure.offset_figures(middle)
+    assert figures["offset_error_mv"] == pytest.approx(20.0)
+    assert figures["lane3_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["lane4_offset_mv"] == pytest.approx(-20.0)
+    # spacing of twice the step is 40 mV a lane off
+    double = [1.50 + 0.08 * lane for lane in range(7)]
+    assert measure.offset_figures(double)["offset_error_mv"] == pytest.approx(120.0)
+
+
+def test_offsets_reject_missing_or_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.offset_figures([1.62, 1.66, 1.70])
+    with pytest.raises(MeasureError):
+        measure.offset_figures([1.62, 1.66, 1.70, float("nan"), 1.78, 1.82, 1.86])
