@@ -11,11 +11,6 @@ LANES = 7
 MIDDLE = 3
 
 
-# estimated wiring until the array is extracted
-DS_WIRE_FF = 8
-P_WIRE_FF = 15
-
-
 def read_table(path=TABLE):
     """Whole 1.5 um units and the trim choice of each lane: 1 puts the 1.0 um trim unit on ds, 0 on vss."""
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -45,7 +40,6 @@ def lane(index, units, trim):
     if not trim:
         lines.append("* trim unit drawn and left off")
     lines.append(f"xtrim{index} {top_plate} vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1")
-    lines.append(f"cwire_{ds} {ds} vss {DS_WIRE_FF}f")
     return lines
 
 
@@ -57,9 +51,6 @@ def netlist(table):
         ".include header_pair.spice",
         "",
         f".subckt sense_array {ports}",
-        "",
-        "* estimated wire loads until extraction: ds runs over the array on metal 4 and 5, p along the seven inverters",
-        f"cwire_p p vss {P_WIRE_FF}f",
         "",
         "* every lane but the middle one keeps its reference header as a dummy, drain, source and gate on its",
         "* own vs, so no lane leaks from vref into the rail",
