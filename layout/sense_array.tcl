@@ -17,7 +17,7 @@ set trim_side 1.0
 set rows 11
 set middle_lane 3
 set lanes 7
-set column_pitch 5.0
+set column_pitch 5.3
 set row_pitch 2.4
 set bus_pitch 3.2
 
@@ -139,14 +139,17 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 }
 
 # column pairs
-# The pairs are laid end to end over column pairs 1, 2, ... of capacity rows. A lane of at least two
+# The other lanes' pairs are laid end to end over column pairs of capacity rows. A lane of at least two
 # columns' worth is split, its halves going to the inner and the outer columns, so that every lane sits
 # at about the same mean distance from the centre. No piece is shorter than a column, so no column holds
-# more than two lanes, one routed from its lower end and one past it.
+# more than two lanes, one routed from its lower end and one past it. The middle lane gets column pairs
+# of its own, placed where its mean square distance from the centre matches the array's, so that no
+# other lane's track runs beside its own.
 set inner {}
 set between {}
 set outer {}
 for {set lane 0} {$lane < $lanes} {incr lane} {
+    if {$lane == $middle_lane} continue
     set count $outer_pairs($lane)
     if {$count >= 2 * $rows} {
         set half [expr {($count + 1) / 2}]
@@ -162,9 +165,36 @@ foreach piece $sequence {
 }
 set total 0
 foreach piece $sequence {incr total [lindex $piece 1]}
-set half_columns [expr {($total + $rows - 1) / $rows}]
-set spare [expr {$half_columns * $rows - $total}]
+set spare [expr {(($total + $rows - 1) / $rows) * $rows - $total}]
 if {$spare} {lappend sequence [list dummy $spare]}
+
+set columns {}
+set cursor 0
+set position 0
+while {$position < [llength $sequence]} {
+    set pieces {}
+    set free $rows
+    while {$free > 0} {
+        lassign [lindex $sequence $position] lane count
+        set take [expr {min($free, $count - $cursor)}]
+        if {$lane ne "dummy"} {lappend pieces [list $lane $take]}
+        incr free -$take
+        incr cursor $take
+        if {$cursor == $count} {set cursor 0; incr position}
+    }
+    if {[llength $pieces] > 2} {error "a column holds [llength $pieces] lanes"}
+    lappend columns $pieces
+}
+set middle_columns {}
+for {set left $outer_pairs($middle_lane)} {$left > 0} {incr left -$rows} {
+    lappend middle_columns [list [list $middle_lane [expr {min($left, $rows)}]]]
+}
+set half_columns [expr {[llength $columns] + [llength $middle_columns]}]
+set mean_square [expr {($half_columns + 1) * (2 * $half_columns + 1) / 6.0}]
+set middle_sites [expr {2 * $outer_pairs($middle_lane)}]
+set middle_at [expr {round(sqrt($mean_square * ($middle_sites + $rows) / $middle_sites))}]
+set middle_at [expr {max(1, min($middle_at, $half_columns - [llength $middle_columns] + 1))}]
+set columns [linsert $columns [expr {$middle_at - 1}] {*}$middle_columns]
 
 # sites: kind and lane of each (column, row), columns -half..half, rows 0..rows-1
 proc set_site {column row kind lane} {
@@ -176,29 +206,13 @@ set site(0,$centre_row) [list $centre_item $middle_lane]
 for {set row [expr {$centre_row + 1}]} {$row < $rows} {incr row} {
     set_site 0 $row unit $middle_lane
 }
-set cursor 0
-set position 0
 for {set column 1} {$column <= $half_columns} {incr column} {
-    set pieces {}
-    set free $rows
-    while {$free > 0} {
-        lassign [lindex $sequence $position] lane count
-        set take [expr {min($free, $count - $cursor)}]
-        lappend pieces [list $lane $take]
-        incr free -$take
-        incr cursor $take
-        if {$cursor == $count} {set cursor 0; incr position}
-    }
-    set routed {}
-    foreach piece $pieces {
-        if {[lindex $piece 0] ne "dummy"} {lappend routed $piece}
-    }
-    if {[llength $routed] > 2} {error "column $column holds [llength $routed] lanes"}
+    set pieces [lindex $columns [expr {$column - 1}]]
     for {set row 0} {$row < $rows} {incr row} {set_site $column $row dummy none}
-    lassign [lindex $routed 0] top_lane top_count
+    lassign [lindex $pieces 0] top_lane top_count
     for {set k 0} {$k < $top_count} {incr k} {set_site $column [expr {$rows - 1 - $k}] unit $top_lane}
-    if {[llength $routed] == 2} {
-        lassign [lindex $routed 1] bottom_lane bottom_count
+    if {[llength $pieces] == 2} {
+        lassign [lindex $pieces 1] bottom_lane bottom_count
         for {set k 0} {$k < $bottom_count} {incr k} {set_site $column $k unit $bottom_lane}
     }
 }
@@ -234,7 +248,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # the upper one, and both leave at the bottom. A unit that stays off (dummy, or a trim unit set to 0) ties
 # its top plate to the generator's bottom-plate contact on its right.
 set near_left -2.35
-set far_left -2.95
+set far_left -3.25
 set strap_left 1.18
 set pad_left -1.285
 set trim_pad_left -1.035
@@ -298,11 +312,16 @@ rect metal3 $plate_left $bar_bottom $plate_right $bar_top
 # ds tracks down to the buses
 set jog_y [expr {$bar_bottom - 0.5}]
 set band_top [expr {$jog_y - 0.65}]
-proc bus_y {lane} {
-    global band_top bus_pitch
-    return [expr {$band_top - 0.8 - $lane * $bus_pitch}]
+# The middle lane's bus comes first, next to the plate, and a vss shield separates it from the others.
+set bus_order [list $middle_lane shield]
+for {set lane 0} {$lane < $lanes} {incr lane} {
+    if {$lane != $middle_lane} {lappend bus_order $lane}
 }
-set near_slot -1.2
+proc bus_y {lane} {
+    global band_top bus_pitch bus_order
+    return [expr {$band_top - 0.8 - [lsearch $bus_order $lane] * $bus_pitch}]
+}
+set near_slot -1.35
 set connector_slot 0.4
 for {set lane 0} {$lane < $lanes} {incr lane} {set landings($lane) {}}
 for {set column -$half_columns} {$column <= $half_columns} {incr column} {
@@ -339,7 +358,7 @@ proc lane_bus_y {name} {
     return [expr {$lane_y - 6.7 - [lsearch $bus_names $name] * $bus_step}]
 }
 set half_w [expr {$header_finger_w / 2.0}]
-set lane_y [expr {[bus_y [expr {$lanes - 1}]] - 0.8 - 1.9 - $half_w - 2.2}]
+set lane_y [expr {[bus_y [lindex $bus_order end]] - 0.8 - 1.9 - $half_w - 2.2}]
 
 for {set lane 0} {$lane < $lanes} {incr lane} {
     set x0 [expr {(4 * $lane - 2 * ($lanes - 1)) * $column_pitch + $connector_slot - $ds_x}]
@@ -459,11 +478,15 @@ set left_strap [expr {min($plate_left, $lanes_left - 1.0) - $strap_width}]
 set right_strap [expr {max($plate_right, $lanes_right + 1.0)}]
 rect metal3 $left_strap $bar_bottom $plate_left $bar_top
 rect metal3 $plate_right $bar_bottom [expr {$right_strap + $strap_width}] $bar_top
+set shield_y [bus_y shield]
+rect metal5 $left_strap [expr {$shield_y - 0.8}] [expr {$right_strap + $strap_width}] [expr {$shield_y + 0.8}]
 foreach x [list $left_strap $right_strap] {
     rect metal3 $x [expr {[lane_bus_y vss] - 0.3}] [expr {$x + $strap_width}] $bar_top
     for {set k 0} {$k < 4} {incr k} {
         via2 [expr {$x + 0.4 + 0.4 * $k}] [lane_bus_y vss]
     }
+    via3 [expr {$x + 1.0}] $shield_y
+    rect via4 [expr {$x + 0.41}] [expr {$shield_y - 0.59}] [expr {$x + 1.59}] [expr {$shield_y + 0.59}]
 }
 
 # buses under the lanes
