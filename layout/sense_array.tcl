@@ -249,7 +249,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # its top plate to the generator's bottom-plate contact on its right.
 set near_left -2.35
 set far_left -3.25
-set strap_left 1.18
+set contact_left 1.18
 set pad_left -1.285
 set trim_pad_left -1.035
 set pad_right -0.945
@@ -277,7 +277,7 @@ for {set column -$edge} {$column <= $edge} {incr column} {
             set on [expr {$kind eq "unit"}]
         }
         if {!$on} {
-            rect metal4 [expr {$x + $right}] [expr {$y - 0.15}] [expr {$x + $strap_left}] [expr {$y + 0.15}]
+            rect metal4 [expr {$x + $right}] [expr {$y - 0.15}] [expr {$x + $contact_left}] [expr {$y + 0.15}]
             continue
         }
         if {$lowest($column) eq $lane && [info exists upper($column)]} {
