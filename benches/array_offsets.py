@@ -1,9 +1,4 @@
-"""Lane offsets of the sense array alone, loaded by its seven flip-flops.
-
-Run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The flip-flop
-clock edge is first placed so that lane 3 flips with the rail at the reference, then every lane's threshold
-is bisected on the rail with that edge held.
-"""
+"""Lane offsets of the sense array alone, loaded by its seven flip-flops."""
 import os
 import pathlib
 import sys
