@@ -6,8 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set header_finger_w 5
 set header_fingers 8
 set header_l 0.15
-set sense_w 5
-set sense_l 2
+set sense_w 6.9
+set sense_l 2.76
 set reset_w 0.42
 set reset_l 1
 set unit_side 1.5
@@ -348,17 +348,19 @@ for {set column -$half_columns} {$column <= $half_columns} {incr column} {
 # image on the right, the sense device between them, all in the lane's own n-well.
 set strip_pitch [expr {$header_l + 0.33}]
 set header_x 5.3
-set ds_x -1.585
-set vs_x 1.585
+set ds_x [expr {-($sense_l / 2.0 + 0.585)}]
+set vs_x [expr {-$ds_x}]
 set bus_step 1.0
 set bus_names {vss p vmon vref mon_n ref_n}
 set port_index {vss 3 p 4 vmon 1 vref 2 mon_n 12 ref_n 13}
 proc lane_bus_y {name} {
-    global lane_y bus_names bus_step
-    return [expr {$lane_y - 6.7 - [lsearch $bus_names $name] * $bus_step}]
+    global lane_y lane_half bus_names bus_step
+    return [expr {$lane_y - $lane_half - 4.2 - [lsearch $bus_names $name] * $bus_step}]
 }
 set half_w [expr {$header_finger_w / 2.0}]
-set lane_y [expr {[bus_y [lindex $bus_order end]] - 0.8 - 1.9 - $half_w - 2.2}]
+set sense_half [expr {$sense_w / 2.0}]
+set lane_half [expr {max($half_w, $sense_half)}]
+set lane_y [expr {[bus_y [lindex $bus_order end]] - 0.8 - 1.9 - $lane_half - 2.2}]
 
 for {set lane 0} {$lane < $lanes} {incr lane} {
     set x0 [expr {(4 * $lane - 2 * ($lanes - 1)) * $column_pitch + $connector_slot - $ds_x}]
@@ -368,16 +370,16 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     if {$lane == $lanes - 1} {set lanes_right [expr {$x0 + 8.2}]}
 
     # well and tap
-    rect nwell [expr {$x0 - 7.95}] [expr {$y0 - $half_w - 0.75}] [expr {$x0 + 7.95}] [expr {$y0 + $half_w + 1.6}]
-    rect nsd [expr {$x0 + 1.275}] [expr {$y0 + $half_w + 0.725}] [expr {$x0 + 1.925}] [expr {$y0 + $half_w + 1.275}]
-    rect nsc [expr {$x0 + 1.4}] [expr {$y0 + $half_w + 0.85}] [expr {$x0 + 1.8}] [expr {$y0 + $half_w + 1.15}]
-    rect mcon [expr {$x0 + 1.5}] [expr {$y0 + $half_w + 0.915}] [expr {$x0 + 1.67}] [expr {$y0 + $half_w + 1.085}]
+    rect nwell [expr {$x0 - 7.95}] [expr {$y0 - $lane_half - 0.75}] [expr {$x0 + 7.95}] [expr {$y0 + $lane_half + 1.6}]
+    rect nsd [expr {$x0 + $vs_x - 0.31}] [expr {$y0 + $lane_half + 0.725}] [expr {$x0 + $vs_x + 0.34}] [expr {$y0 + $lane_half + 1.275}]
+    rect nsc [expr {$x0 + $vs_x - 0.185}] [expr {$y0 + $lane_half + 0.85}] [expr {$x0 + $vs_x + 0.215}] [expr {$y0 + $lane_half + 1.15}]
+    rect mcon [expr {$x0 + $vs_x - 0.085}] [expr {$y0 + $lane_half + 0.915}] [expr {$x0 + $vs_x + 0.085}] [expr {$y0 + $lane_half + 1.085}]
 
     # devices
     place $header_cell monitor$lane [expr {$x0 - $header_x}] $y0
     place $header_cell reference$lane [expr {$x0 + $header_x}] $y0 h
     place $sense_cell sense$lane $x0 $y0
-    set reset_y [expr {$y0 - $half_w - 2.1}]
+    set reset_y [expr {$y0 - $lane_half - 2.1}]
     place $reset_cell reset$lane $x0 $reset_y
 
     # header gates: pads above and below the fingers joined by bars, bars joined outside the device
@@ -418,12 +420,12 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     set strip [expr {$sense_l / 2.0 + 0.145}]
     via1 [expr {$x0 + $strip}] $vs_y
     rect metal1 [expr {$x0 + $ds_x - 0.115}] [expr {$y0 - 0.15}] [expr {$x0 - $strip + 0.115}] [expr {$y0 + 0.15}]
-    rect metal1 [expr {$x0 + $strip - 0.115}] [expr {$y0 + $half_w - 0.3}] [expr {$x0 + $vs_x + 0.115}] [expr {$y0 + $half_w}]
-    rect metal1 [expr {$x0 + $vs_x - 0.115}] [expr {$y0 + $half_w - 0.3}] [expr {$x0 + $vs_x + 0.115}] [expr {$y0 + $half_w + 1.2}]
+    rect metal1 [expr {$x0 + $strip - 0.115}] [expr {$y0 + $sense_half - 0.3}] [expr {$x0 + $vs_x + 0.115}] [expr {$y0 + $sense_half}]
+    rect metal1 [expr {$x0 + $vs_x - 0.115}] [expr {$y0 + $sense_half - 0.3}] [expr {$x0 + $vs_x + 0.115}] [expr {$y0 + $lane_half + 1.2}]
 
     # ds: sense drain down to the reset drain and up to the connector
     set reset_strip [expr {$reset_l / 2.0 + 0.145}]
-    set ds_top [expr {$y0 + $half_w + 2.2}]
+    set ds_top [expr {$y0 + $lane_half + 2.2}]
     set stack_x [expr {$x0 + $ds_x}]
     rect metal1 [expr {$stack_x - 0.115}] [expr {$reset_y - 0.15}] [expr {$stack_x + 0.115}] $ds_top
     rect metal1 [expr {$stack_x - 0.115}] [expr {$reset_y - 0.15}] [expr {$x0 - $reset_strip + 0.115}] [expr {$reset_y + 0.15}]
@@ -436,7 +438,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     lappend landings($lane) $stack_x
 
     # p: sense gate through the reset gate down to its bus
-    set sense_pad [expr {$y0 - $half_w - 0.32}]
+    set sense_pad [expr {$y0 - $sense_half - 0.32}]
     rect metal1 [expr {$x0 - 0.15}] [expr {[lane_bus_y p] - 0.2}] [expr {$x0 + 0.15}] [expr {$sense_pad + 0.115}]
     via1 $x0 [lane_bus_y p]
 
