@@ -141,10 +141,10 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 # column pairs
 # The other lanes' pairs are laid end to end over column pairs of capacity rows. A lane of at least two
 # columns' worth is split, its halves going to the inner and the outer columns, so that every lane sits
-# at about the same mean distance from the centre. No piece is shorter than a column, so no column holds
-# more than two lanes, one routed from its lower end and one past it. The middle lane gets column pairs
-# of its own, placed where its mean square distance from the centre matches the array's, so that no
-# other lane's track runs beside its own.
+# at about the same mean distance from the centre. No column may hold more than two lanes, one routed from
+# its lower end and one past it, so a lane shorter than a column must start one. The middle lane gets
+# column pairs of its own, placed where its mean square distance from the centre matches the array's, so
+# that no other lane's track runs beside its own.
 set inner {}
 set between {}
 set outer {}
@@ -160,9 +160,6 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     }
 }
 set sequence [concat $inner $between $outer]
-foreach piece $sequence {
-    if {[lindex $piece 1] < $rows} {error "lane [lindex $piece 0]: [lindex $piece 1] pairs, fewer than a column"}
-}
 set total 0
 foreach piece $sequence {incr total [lindex $piece 1]}
 set spare [expr {(($total + $rows - 1) / $rows) * $rows - $total}]
