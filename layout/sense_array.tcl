@@ -345,6 +345,7 @@ for {set column -$half_columns} {$column <= $half_columns} {incr column} {
 # image on the right, the sense device between them, all in the lane's own n-well.
 set strip_pitch [expr {$header_l + 0.33}]
 set header_x 5.3
+# the ds and vs tracks run just outside the sense device's contact columns
 set ds_x [expr {-($sense_l / 2.0 + 0.585)}]
 set vs_x [expr {-$ds_x}]
 set bus_step 1.0
