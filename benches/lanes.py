@@ -29,7 +29,7 @@ CALIBRATION_RAIL = 1.60
 MISMATCH_BRACKET = 0.016
 MISMATCH_BISECTIONS = 6
 # fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical
-TYPICAL_CODE = 67
+TYPICAL_CODE = 65
 
 
 def deck_text(header, netlist):
