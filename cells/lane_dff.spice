@@ -9,10 +9,10 @@ xclock_p1 cpp cpn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 
 * input inverter
 * d drives only this gate, so the master's clock kickback stays off the lane node.
-* 1 um^2 a device for the decision offset. The pmos is long and weak because it only
-* restores din between samples, and it limits the crowbar current while d ramps
-xinput_n din d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinput_p din d vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the nmos sets the decision level, so it takes the gate area (2.1 um^2). The pmos is long and weak
+* because it only restores din between samples, and it limits the crowbar current while d ramps
+xinput_n din d vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.725 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xinput_p din d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * master, transparent while cp is low
 xpass_mn din cpn master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

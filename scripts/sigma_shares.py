@@ -26,12 +26,22 @@ KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = KIT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MUTE = " mult=1e12"
 
-# the kit instances that each block owns, as (subcircuit, instance name prefix)
+# the kit instances that each block owns, as (subcircuit, pattern on the instance name)
 BLOCKS = {
     "sense": [("header_pair", "x"), ("sense_inverter", "x")],
-    "units": [("sense_array", "xunit"), ("sense_array", "xtrim")],
+    "units": [("sense_array", "xunit|xtrim")],
     "flip_flops": [("lane_dff", "x")],
     "delay_line": [("delay_line", "x"), ("clock_buffers", "x")],
+}
+# parts of a block, run only when asked for, and left out of the quadrature sum
+PARTS = {
+    "bit6_leg": [("delay_line", "xbit6_leg0 ")],
+    "line_receivers": [("delay_line", r"x\w+_receive_")],
+    "line_legs": [("delay_line", r"x\w+_leg\d ")],
+    "clock_buffers": [("clock_buffers", "x")],
+    "flop_input": [("lane_dff", "xinput_")],
+    "flop_master": [("lane_dff", "xmaster_|xhold_|xpass_m|xclose_m")],
+    "flop_clock": [("lane_dff", "xclock_")],
 }
 GROUPS = ["all"] + list(BLOCKS)
 FIGURE = re.compile(r"^(lane[0-6]_mv|min_spacing_mv) = (\S+)$", re.MULTILINE)
@@ -49,12 +59,12 @@ class ShareError(ValueError):
 
 def netlist(group):
     """The cells as one netlist, every kit instance outside the group's block muted."""
-    kept = BLOCKS.get(group)
+    kept = (BLOCKS | PARTS).get(group)
 
     def mute(cell, line):
         if kept is None or not (line.startswith("x") and "sky130_fd_pr__" in line):
             return line
-        owned = any(cell == owner and line.startswith(prefix) for owner, prefix in kept)
+        owned = any(cell == owner and re.match(pattern, line) for owner, pattern in kept)
         return line if owned else line + MUTE
     return schematic_netlist.netlist(mute)
 
@@ -184,9 +194,9 @@ def main():
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "sigma_shares")
     args = parser.parse_args()
     groups = args.groups.split(",")
-    unknown = [group for group in groups if group not in GROUPS]
+    unknown = [group for group in groups if group not in GROUPS and group not in PARTS]
     if unknown:
-        parser.error(f"unknown groups {unknown}; known: {', '.join(GROUPS)}")
+        parser.error(f"unknown groups {unknown}; known: {', '.join(GROUPS + list(PARTS))}")
     if args.seeds < 2:
         parser.error("a sigma needs at least two seeds")
 

@@ -39,7 +39,7 @@ xline launch line code0 code1 code2 code3 code4 code5 code6 vdd_line 0 delay_lin
 xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd_buffers 0 clock_buffers
 
 * seven sense inverter gates with their wire on p
-cload_p p 0 650f
+cload_p p 0 1.1p
 
 * local clock inverters of the seven lane flip-flops; the cp wire is in the clock buffers
 cflop0 cp 0 5f
