@@ -10,3 +10,25 @@ crossings:
 	@sed '/^\.include .*\.spice$$/d' $(CROSSING_CELLS) > $(CROSSING_RUN)/cells.spice
 	SIGNOFF_NETLIST=$(CURDIR)/$(CROSSING_RUN)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(CROSSING_RUN) \
 		$(PYTHON) benches/crossings.py
+
+CROSSING_NAMES := slow_cold_high slow_hot_high fast_hot_low fast_cold_low slow_low_rc fast_high_rc
+CROSSING_BLOCKS := delay-line-typ lane-dff-typ sense-array-typ vref-decap-typ
+CROSSING_JOBS ?= 4
+
+.PHONY: crossing-blocks crossing-system $(addprefix crossing-blocks-,$(CROSSING_NAMES))
+
+# every block bench at every crossing, one ngspice process a crossing (make -j4 runs four at once)
+crossing-blocks: $(addprefix crossing-blocks-,$(CROSSING_NAMES))
+
+$(addprefix crossing-blocks-,$(CROSSING_NAMES)): crossing-blocks-%:
+	@mkdir -p $(CROSSING_RUN)/$*
+	@for target in $(CROSSING_BLOCKS); do \
+		$(MAKE) --no-print-directory $$target BLOCK_CORNER=$* BLOCK_RUN=$(CROSSING_RUN)/$* \
+			DELAY_LINE_TYP_RUN=$(CROSSING_RUN)/$*/delay_line LANE_DFF_RUN=$(CROSSING_RUN)/$*/lane_dff \
+			> $(CROSSING_RUN)/$*/$$target.txt 2>&1 || { cat $(CROSSING_RUN)/$*/$$target.txt; exit 1; }; \
+	done
+	@for target in $(CROSSING_BLOCKS); do sed "s/^/$* $$target: /" $(CROSSING_RUN)/$*/$$target.txt; done
+
+# the system bench at every crossing
+crossing-system: build-cosim
+	$(PYTHON) scripts/system_run.py $(CROSSING_NAMES) --jobs $(CROSSING_JOBS) --work $(CROSSING_RUN)/system

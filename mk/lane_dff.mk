@@ -1,10 +1,11 @@
-LANE_DFF_RUN := build/lane_dff/typ
+LANE_DFF_RUN ?= build/lane_dff/typ
+BLOCK_CORNER ?= tt
 
 .PHONY: lane-dff-typ lane-dff-offset
 
 lane-dff-typ:
 	@mkdir -p $(LANE_DFF_RUN)
-	@python3 scripts/corner_header.py tt -o $(LANE_DFF_RUN)/corner.spice
+	@python3 scripts/corner_header.py $(BLOCK_CORNER) -o $(LANE_DFF_RUN)/corner.spice
 	@for cell in lane_dff sense_inverter header_pair; do echo ".include $(CURDIR)/cells/$$cell.spice"; done > $(LANE_DFF_RUN)/cells.spice
 	@echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" >> $(LANE_DFF_RUN)/cells.spice
 	@cd $(LANE_DFF_RUN) && ngspice -b $(CURDIR)/benches/blocks/lane_dff.sp > run.log 2>&1 \

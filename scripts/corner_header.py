@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write an ngspice model header for one of the locked corners, for block runs outside signoff."""
+"""Write an ngspice model header for a locked corner or a crossing, for block runs outside signoff."""
 import argparse
 import os
 import pathlib
@@ -10,10 +10,34 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "skimrail.limits.toml"
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
 
+# crossings that the locked corners leave out: process, temperature, clean supply, resistors and capacitors
+CROSSINGS = {
+    "slow_cold_high": ("ss", 0, 1.89, "high"),
+    "slow_hot_high": ("ss", 100, 1.89, "high"),
+    "fast_hot_low": ("ff", 100, 1.71, "low"),
+    "fast_cold_low": ("ff", 0, 1.71, "low"),
+    "slow_low_rc": ("ss", 0, 1.71, "low"),
+    "fast_high_rc": ("ff", 100, 1.89, "high"),
+}
+
 
 def corners():
     with open(LIMITS, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def crossings():
+    reference = corners()["tt"]["params"]
+    return {name: {"name": name, "process": process, "temp": temp, "vdd": vdd, "res": passives, "cap": passives,
+                   "params": dict(reference)}
+            for name, (process, temp, vdd, passives) in CROSSINGS.items()}
+
+
+def lookup(name):
+    table = corners() | crossings()
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return dict(table[name])
 
 
 def header(corner, seed=None):
@@ -57,10 +81,10 @@ def main():
     parser.add_argument("--vdd", type=float, help="clean supply other than the corner's, for crossing runs")
     parser.add_argument("-o", "--output", type=pathlib.Path)
     args = parser.parse_args()
-    table = corners()
-    if args.corner not in table:
-        sys.exit(f"unknown corner {args.corner!r}; known: {', '.join(table)}")
-    corner = dict(table[args.corner])
+    try:
+        corner = lookup(args.corner)
+    except KeyError as error:
+        sys.exit(error.args[0])
     if args.vdd is not None:
         corner.update(name=f"{args.corner} at {args.vdd} V", vdd=args.vdd)
     text = header(corner, args.seed)
