@@ -76,6 +76,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "system_runs")
     args = parser.parse_args()
+    args.work = args.work.resolve()
     for name in args.corners:
         try:
             corner_header.lookup(name)
