@@ -37,18 +37,23 @@ with the kit's corner models.
 
 | Figure at tt | Value |
 |---|---|
-| launch rising to `p` falling | 0.198 ns |
-| `p` fall, 90% to 10% | 182 ps |
+| launch rising to `p` falling | 0.260 ns |
+| `p` fall, 90% to 10% | 293 ps |
 | delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.49 µW |
-| P and CP drivers with their loads | 2.52 µW |
+| P and CP drivers with their loads | 3.98 µW |
 | clock receiver at 10 MHz | 3.12 µW |
 
 ## Open points
 
 - The line runs from `vdd` while lane 3 is calibrated at 1.74 V, so T(64) moves by x1.68 at ss_cold and x0.64
-  at ff_hot against about x1.24 and x0.78 for the lanes. The whole circuit calibrates at code 24 at ss_cold,
-  67 at tt and 101 at ff_hot, and at 91 and 50 at the two supply crossings (sign-off run in the README).
-- In its set state bit 6 keeps a single 2 um^2 leg, about 1% of current sigma, roughly 20 ps of T(64) by hand
-  calculation. The mismatch bench counts it in every lane's sigma.
-- The P driver alone takes about 2.3 uW, because 650 fF at 1.8 V once a sample is 2.1 uW before any
-  crossover current.
+  at ff_hot against about x1.24 and x0.78 for the lanes. With the larger sense pfet the whole circuit
+  calibrates at code 24 at ss_cold, 69 at tt and 111 at ff_hot, and at 30 to 99 at the six crossings
+  (`scripts/system_run.py`, `make crossing-system`).
+- In its set state bit 6 keeps a single 2 um^2 leg, and its receiver sees the slowest ramp of the line. The
+  share study puts about 1.1 mV of every lane's sigma on that leg and about 1.4 mV on the receivers (seeds 1
+  to 8). Two changes to the bit-6 stage were tried and dropped, because the step at code 64 stopped tracking
+  the other bits over corners, although tt matched after trimming. Two unit legs in series in place of the
+  leg gave +7.8 LSB at ss_cold and -4.0 LSB at ff_hot, and a receiver of twice the area with its gate in place
+  of two units gave -5.0 LSB and +8.8 LSB.
+- The P driver alone takes about 3.7 uW, because about 1.1 pF of sense gates at 1.8 V once a sample is 3.6 uW
+  before any crossover current.
