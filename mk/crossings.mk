@@ -29,6 +29,8 @@ $(addprefix crossing-blocks-,$(CROSSING_NAMES)): crossing-blocks-%:
 	done
 	@for target in $(CROSSING_BLOCKS); do sed "s/^/$* $$target: /" $(CROSSING_RUN)/$*/$$target.txt; done
 
-# the system bench at every crossing
-crossing-system: build-cosim
-	$(PYTHON) scripts/system_run.py $(CROSSING_NAMES) --jobs $(CROSSING_JOBS) --work $(CROSSING_RUN)/system
+# the system bench at every crossing, on the extracted sense array
+crossing-system: build-cosim layout
+	signoff extract signoff/sense_array.toml
+	$(PYTHON) scripts/system_run.py $(CROSSING_NAMES) --jobs $(CROSSING_JOBS) --work $(CROSSING_RUN)/system \
+		--array build/extracted/sense_array.spice

@@ -49,12 +49,27 @@ def parse(text):
     return figures
 
 
-def run(name, folder):
+def cells_netlist(array=None):
+    """The schematic cells, or with array given, that extracted sense array in place of the schematic one."""
+    if array is None:
+        return schematic_netlist.netlist()
+    if not array.is_file():
+        raise RunError(f"extracted sense array {array} is missing")
+    text = array.read_text()
+    if ".subckt sense_array " not in text:
+        raise RunError(f"{array} holds no sense_array subcircuit")
+    array_cells = ("header_pair", "sense_inverter", "sense_array")
+    others = [line for cell in schematic_netlist.CELLS if cell not in array_cells
+              for line in schematic_netlist.cell_lines(cell)]
+    return text + "\n".join(others) + "\n"
+
+
+def run(name, folder, array=None):
     folder.mkdir(parents=True, exist_ok=True)
     corner = corner_header.lookup(name)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "header.spice").write_text(corner_header.header(corner) + f".include {KIT_CELLS}\n")
-    (folder / "cells.spice").write_text(schematic_netlist.netlist())
+    (folder / "cells.spice").write_text(cells_netlist(array))
     (folder / "run.sp").write_text(deck(folder / "header.spice", folder / "cells.spice"))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
@@ -75,6 +90,7 @@ def main():
     parser.add_argument("corners", nargs="+", help="locked corners or crossings of scripts/corner_header.py")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "system_runs")
+    parser.add_argument("--array", type=pathlib.Path, help="extracted sense array netlist (signoff extract)")
     args = parser.parse_args()
     args.work = args.work.resolve()
     for name in args.corners:
@@ -87,7 +103,7 @@ def main():
 
     status = 0
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {name: pool.submit(run, name, args.work / name) for name in args.corners}
+        futures = {name: pool.submit(run, name, args.work / name, args.array) for name in args.corners}
         for name, future in futures.items():
             try:
                 figures = future.result()

@@ -54,3 +54,22 @@ def test_crossings_keep_their_corner_passives_or_swap_them():
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         corner_header.lookup("nokit")
+
+
+def test_extracted_array_replaces_the_schematic_array(tmp_path):
+    array = tmp_path / "sense_array.spice"
+    array.write_text(".subckt sense_array vmon vref vss p ds0 ds1 ds2 ds3 ds4 ds5 ds6 mon_n ref_n\n"
+                     "X0 ds0 vss sky130_fd_pr__cap_mim_m3_1 l=1.5 w=1.5\n.ends sense_array\n")
+    text = system_run.cells_netlist(array)
+    assert text.count(".subckt sense_array ") == 1
+    assert ".subckt header_pair " not in text and ".subckt sense_inverter " not in text
+    assert ".subckt lane_dff " in text and ".subckt delay_line " in text
+
+
+def test_missing_or_wrong_extracted_array_fails(tmp_path):
+    with pytest.raises(system_run.RunError):
+        system_run.cells_netlist(tmp_path / "absent.spice")
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt lane_dff d cp q vdd vss\n.ends lane_dff\n")
+    with pytest.raises(system_run.RunError):
+        system_run.cells_netlist(wrong)
