@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from ngshared import NgSpice, SimulationError  # noqa: E402
+from ngshared import NgSpice, SimulationError, bench_inputs  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LANES = 7
@@ -78,13 +78,7 @@ xarray vmon vref 0 p ds0 ds1 ds2 ds3 ds4 ds5 ds6 mon_n ref_n sense_array
 class ArrayBench:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        for path in (header, netlist):
-            if not pathlib.Path(path).is_file():
-                raise SimulationError(f"missing {path}")
+        header, netlist = bench_inputs()
         deck = self.folder / "array_offsets.sp"
         deck.write_text(deck_text(header, netlist))
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -148,8 +142,7 @@ def main():
         return 1
     figures["clock_ns"] = clock_ns
     figures["samples"] = bench.samples
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(figures)
     return 0
 
 

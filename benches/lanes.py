@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from ngshared import NgSpice, SimulationError  # noqa: E402
+from ngshared import NgSpice, SimulationError, bench_inputs  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LANES = 7
@@ -59,13 +59,7 @@ vcal cal_src 0 dc 0
 class LaneBench:
     def __init__(self, folder):
         self.folder = pathlib.Path(folder)
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        for path in (header, netlist):
-            if not pathlib.Path(path).is_file():
-                raise SimulationError(f"missing {path}")
+        header, netlist = bench_inputs()
         deck = self.folder / "lanes.sp"
         deck.write_text(deck_text(header, netlist))
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -178,8 +172,7 @@ def main():
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     figures["samples"] = bench.samples
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(figures)
     return 0
 
 

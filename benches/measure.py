@@ -183,3 +183,9 @@ def cal_cycles(clock_rises, release, done):
     if done < release:
         raise MeasureError("cal_done rose before reset was released")
     return sum(1 for edge in clock_rises if release < edge <= done)
+
+
+def print_figures(figures):
+    """Figures as signoff reads them, one "name = value" line each."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

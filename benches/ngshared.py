@@ -29,6 +29,18 @@ FATAL = ("error", "singular matrix", "timestep too small", "could not find", "un
 HARMLESS = ("no compatibility mode selected", "warning")
 
 
+def bench_inputs():
+    """The model header and netlist that signoff gives a command bench; both must exist."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise SimulationError(f"missing {path}")
+    return header, netlist
+
+
 class NgSpice:
     def __init__(self, log_path=None):
         name = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice") or "libngspice.so"

@@ -101,8 +101,7 @@ def main():
     except MeasureError as error:
         print(f"reference_load bench: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(result)
     return 0
 
 

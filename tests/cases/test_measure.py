@@ -195,3 +195,8 @@ def test_offsets_reject_missing_or_garbled_input():
         measure.offset_figures([1.62, 1.66, 1.70])
     with pytest.raises(MeasureError):
         measure.offset_figures([1.62, 1.66, 1.70, float("nan"), 1.78, 1.82, 1.86])
+
+
+def test_figures_printed_one_line_each(capsys):
+    measure.print_figures({"mid_error_mv": 1.23456, "bubbles": 0, "code": 65})
+    assert capsys.readouterr().out == "mid_error_mv = 1.2346\nbubbles = 0\ncode = 65\n"
