@@ -76,3 +76,76 @@ A set bit makes a slow falling edge into the next stage's switch, which slows th
 ## Delay line: Slow P driver
 
 The first P driver (8 um of nmos, a 2 um predriver pull-up) gave a 307 ps fall on 650 fF. The final stage was raised to 14 um and the predriver pull-up to 4 um.
+
+## Reference path fault hidden by calibration at the reference
+
+With the monitor header's gate driver tied to `vdd`, lane 3 keeps its monitor header on while `cal` also
+turns on its reference header. While the lane benches calibrated with the rail at 1.74 V, both headers sat at
+the same voltage, and the thresholds bench at tt gave a middle lane error of 2.97 mV, a pass. The benches now
+calibrate with the rail at 1.60 V, so lane 3 is fed from between the rail and the reference, and the same
+fault gives 69.2 mV at tt, 68.0 mV at ss_cold and 59.5 mV at ff_hot. It is kept as a planted fault on the
+middle lane error row.
+
+## Reference pin current from held-off headers
+
+The reference headers of the six outer lanes had their gates on their own `vs`, so they conducted in weak
+inversion whenever the rail was below the reference, 2.85 uA into `vref` at ff_hot with the rail at 1.60 V
+(`reference_load` bench on the earlier netlist). They are now dummies with no terminal on `vref`. What remains
+is lane 3's off reference header, whose gate sits at `vdd`. It leaks once the rail rises above the clean
+supply, about 105 nA at ff_hot with the rail at 1.90 V, which moves a 10 ohm reference by about 1 uV, so the
+row's limit is 150 nA rather than the 100 nA target.
+
+## System bench code moved with the integration rule
+
+With the trapezoidal rule the system bench's calibrated code at ff_hot was 101 with the default settings, 102
+with reltol=1e-4 and 99 with the lane benches' 20 ps and 250 ps steps, so it followed the step rather than
+converging. With gear it stayed at 103 for both steps. The deck now uses gear with trtol=1, as the lane benches
+do, and keeps its 0.2 ns and 5 ns steps, because the shorter step took 694 s a corner.
+
+## Wire load of the drawn array
+
+The first extraction put 45 to 108 fF of wiring on each lane node, against the 8 fF that the schematic
+estimated, and the thresholds bench calibrated at code 87 at tt and ran out of range (code 127) at ff_hot.
+Magic counts the metal 4 over each unit's top plate as load to the metal 3 plate below it, and the `ds` tracks
+ran over a solid metal 3 plate. The plate became a comb under the columns, the top-plate contact was cut to
+30 % of the plate, and the lane table was recomputed so that each lane's extracted load ratio to lane 3 matches
+the schematic's.
+
+## Middle lane pulled by its neighbours during calibration
+
+The first extracted array gave an 11.7 mV middle lane error at tt, against 0.47 mV on the schematic. `ds3` was
+coupled by 28 fF to the other `ds` lines through neighbouring buses and shared columns. With the rail at 1.60 V
+during calibration the other lanes rise more slowly than when the lanes are measured, so lane 3 calibrated
+slow. Lane 3 now has columns of its own, and its bus comes first beside the plate behind a `vss` shield on
+metal 5, which cut the coupling to 8.8 fF and the error to 1.72 mV.
+
+## Lane sigma split three ways
+
+The sense PMOS, the flip-flop input and the delay line each carried about a third of the lane threshold
+variance (2.07, 1.93 and 1.88 mV pooled, `make sigma-shares` at tt over the signoff seeds). The delay line's
+share moved every lane together, and the flip-flop's sat almost wholly in its input nmos, which sets the
+decision level. The sense PMOS was raised from 10 to 19 um^2 and the input nmos from 1.0 to 2.1 um^2, and the
+mismatch bench on the extracted array then gave 2.71 mV pooled and 3.15 mV on the worst lane.
+
+## Bit-6 stage changes that lost corner tracking
+
+The bit-6 set-state leg and its receiver hold most of the delay line's share of sigma. Two unit legs in series,
+and a receiver of twice the area, both matched the old line at tt after trimming, but the step at code 64 went
+to +7.8 and -4.0 LSB, and to -5.0 and +8.8 LSB, at ss_cold and ff_hot, against the -1 LSB rule. Every change to
+the make-up of that stage broke its tracking over corners, so the line was left as drawn.
+
+## Calibrated code at the top of the range after the sense PMOS grew
+
+With the sense PMOS at 19 um^2 and the old lane table, the extracted array calibrated at code 82 at tt, 31 at
+ss_cold and 127 at ff_hot, where the search ran out of range, and the grading compressed to a worst lane error
+of 18 mV at ss_cold. The lanes had slowed against the delay line at every corner, and the slower `p` edge
+explains under one LSB of it. The lane loads had to come down, but lane 0 was already at the layout's floor of
+one column pair. The layout now lets a lane shorter than a column start one, while no column holds more than
+two lanes, and every lane was scaled down by about 17 % and re-trimmed (codes 65, 17 and 111).
+
+## Sense gate load on the P driver
+
+The seven 19 um^2 sense gates about double the load that the P driver was sized for (650 fF). At tt the fall
+of `p` from 1.62 V to 0.18 V grew from 92 ps to 158 ps on the extracted array, and the delay from `launch` to
+`p` from 128 ps to 156 ps (186 ps at ss_cold). The edge stays under 200 ps and the driver was left as drawn,
+but the P driver now takes about 3.7 uW against the 1.9 uW of its budget line.
