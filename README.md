@@ -176,7 +176,7 @@ so the search cannot stop on the wrong side of a step. The steps at tt and ss_co
 
 ### Sign-off time
 
-The whole `.ci/run` took 21 min 36 s on 8 cores (103 min of CPU), planted faults included. Each ngspice run
+The whole `.ci/run` took 21 min 36 s on 8 cores (103 min of CPU), planted faults included, and 24 min 0 s in a second run on the final netlists and benches, which gave the same figures to the last digit. Each ngspice run
 uses one thread, and the times below are wall times of one run while the others ran beside it.
 
 | Bench | Runs | Time a run |
