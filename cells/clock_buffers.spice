@@ -15,7 +15,8 @@ xlaunch_in_p launch_b launch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 xlaunch_in_n launch_b launch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlaunch_mid_p launch_d launch_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlaunch_mid_n launch_d launch_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 14 um of nmos pulls about 1.1 pF of sense gates down in about 290 ps; the rising edge only ends the sample
+* 14 um of nmos pulls the seven sense gates down in about 160 ps (290 ps into a plain 1.1 pF stand-in);
+* the rising edge only ends the sample
 xdrive_p0 p launch_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrive_p1 p launch_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrive_n0 p launch_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
