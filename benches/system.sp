@@ -10,18 +10,23 @@ vrail rail_source 0 pwl(0 1.8 15.8u 1.8 15.9u 1.6 18.8u 1.6 18.9u 1.68 21.8u 1.6
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 vreset rst_n_a 0 pwl(0 0 1u 0 1.001u {vdd})
 
-* sequencer through d_cosim
-abridge_in [clk rst_n_a q0_seq q1_seq q2_seq q3_seq q4_seq q5_seq q6_seq]
-+ [clk_d rst_d q0_d q1_d q2_d q3_d q4_d q5_d q6_d] bridge_in
-asequencer [q6_d q5_d q4_d q3_d q2_d q1_d q0_d rst_d clk_d]
-+ [cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
+* test and monitor inputs at their defaults: no recalibration, no override, droop level 0, no read
+vlogic_low logic_low_a 0 0
+
+* sequencer logic through d_cosim; count, droop and minimum stay digital and unread
+abridge_in [clk rst_n_a q0_seq q1_seq q2_seq q3_seq q4_seq q5_seq q6_seq logic_low_a]
++ [clk_d rst_d q0_d q1_d q2_d q3_d q4_d q5_d q6_d low_d] bridge_in
+asequencer [low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ q6_d q5_d q4_d q3_d q2_d q1_d q0_d rst_d clk_d]
++ [minimum2_d minimum1_d minimum0_d droop_d count2_d count1_d count0_d
++ cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_d launch_d] sequencer
 abridge_out [launch_d cal_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d
 + cal_done_d cal_fail_d valid_d dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d]
 + [launch_src cal_src code0_src code1_src code2_src code3_src code4_src code5_src code6_src
 + cal_done_a cal_fail_a valid_a dout0_a dout1_a dout2_a dout3_a dout4_a dout5_a dout6_a] bridge_out
 
-.model sequencer d_cosim simulation="$ROOT/build/rtl/skimrail_seq_cosim.so"
+.model sequencer d_cosim simulation="$ROOT/build/rtl/skimrail_logic_cosim.so"
 .model bridge_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 

@@ -2,6 +2,9 @@ module skimrail_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [6:0] q,
+    input  logic       recal,
+    input  logic       override_en,
+    input  logic [6:0] override_code,
     output logic       launch,
     output logic       cal,
     output logic [6:0] code,
@@ -22,6 +25,10 @@ module skimrail_seq (
     logic [3:0] step;
     logic [6:0] trial_bit;
     logic       capture;
+    logic [6:0] search_code;
+    logic [6:0] search_next;
+    logic       recal_pending;
+    logic       restart;
 
     // reset release
     // rst_n clears every register at once, but the phase counter waits for the synchronised
@@ -55,37 +62,70 @@ module skimrail_seq (
     assign capture   = (phase == CAPTURE_FROM);
     assign trial_bit = 7'(7'd64 >> (step - 4'd1));
 
-    // calibration search and capture
+    // recalibration request
+    // A request is taken only while cal_done is high and waits for the next capture edge, so cal
+    // and code never move between a launch and its capture. A request during a search is dropped.
+    assign restart = capture && cal_done && (recal || recal_pending);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step     <= 4'd0;
-            cal      <= 1'b1;
-            code     <= 7'd64;
-            dout     <= 7'd0;
-            valid    <= 1'b0;
-            cal_done <= 1'b0;
-            cal_fail <= 1'b0;
+            recal_pending <= 1'b0;
+        end else begin
+            recal_pending <= !restart && (recal_pending || (recal && cal_done));
+        end
+    end
+
+    // next search code
+    always_comb begin
+        search_next = search_code;
+        if (restart) begin
+            search_next = 7'd64;
+        end else if (capture && step >= 4'd1 && step <= SEARCH_END) begin
+            search_next = (q[3] ? (search_code & ~trial_bit) : search_code) | (trial_bit >> 1);
+        end
+    end
+
+    // calibration search and capture
+    // The override replaces the search's code at the delay line from the next capture edge on,
+    // while the search keeps its own code and picks it up again when the override is released.
+    // A restart captures nothing, so dout keeps the last sample and valid stays low until
+    // cal_done rises again.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step        <= 4'd0;
+            cal         <= 1'b1;
+            search_code <= 7'd64;
+            code        <= 7'd64;
+            dout        <= 7'd0;
+            valid       <= 1'b0;
+            cal_done    <= 1'b0;
+            cal_fail    <= 1'b0;
         end else begin
             valid <= 1'b0;
             if (capture) begin
-                if (step < NORMAL) begin
-                    step <= step + 4'd1;
-                end
+                search_code <= search_next;
+                code        <= override_en ? override_code : search_next;
 
-                if (step >= 4'd1 && step <= SEARCH_END) begin
-                    code <= (q[3] ? (code & ~trial_bit) : code) | (trial_bit >> 1);
-                end
+                if (restart) begin
+                    step     <= 4'd0;
+                    cal      <= 1'b1;
+                    cal_done <= 1'b0;
+                end else begin
+                    if (step < NORMAL) begin
+                        step <= step + 4'd1;
+                    end
 
-                if (step == SEARCH_END) begin
-                    cal <= 1'b0;
-                end
+                    if (step == SEARCH_END) begin
+                        cal <= 1'b0;
+                    end
 
-                if (step == NORMAL) begin
-                    dout  <= q;
-                    valid <= 1'b1;
-                    if (!cal_done) begin
-                        cal_done <= 1'b1;
-                        cal_fail <= (code == 7'd0) || (code == 7'd127);
+                    if (step == NORMAL) begin
+                        dout  <= q;
+                        valid <= 1'b1;
+                        if (!cal_done) begin
+                            cal_done <= 1'b1;
+                            cal_fail <= (search_code == 7'd0) || (search_code == 7'd127);
+                        end
                     end
                 end
             end

@@ -6,15 +6,22 @@ work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 cd "$work"
 
+# every design file in rtl/, the d_cosim wrapper included
+sources=("$root"/rtl/*.sv)
+if [ ! -f "$root/rtl/skimrail_logic.sv" ]; then
+    echo "logic_bench: rtl/skimrail_logic.sv is missing" >&2
+    exit 1
+fi
+
 # one compile and one run for each bench, each under its own time limit
 run_bench() {
     local name=$1 bench=$2
-    if ! timeout 5 iverilog -g2012 -o "$name.vvp" "$root/rtl/skimrail_seq.sv" "$root/$bench" > "$name.compile.log" 2>&1; then
+    if ! timeout 5 iverilog -g2012 -o "$name.vvp" -s "$3" "${sources[@]}" "$root/$bench" > "$name.compile.log" 2>&1; then
         cat "$name.compile.log" >&2
         echo "logic_bench: $bench does not compile" >&2
         exit 1
     fi
-    if ! timeout 10 vvp -n "$name.vvp" > "$name.log" 2>&1; then
+    if ! timeout 20 vvp -n "$name.vvp" > "$name.log" 2>&1; then
         tail -n 20 "$name.log" >&2
         echo "logic_bench: $bench crashed, stopped or timed out" >&2
         exit 1
@@ -32,8 +39,8 @@ figure() {
     echo "$line"
 }
 
-run_bench sequencer rtl/tb/skimrail_seq_tb.sv
-run_bench reset rtl/tb/skimrail_seq_reset_tb.sv
+run_bench sequencer rtl/tb/skimrail_logic_tb.sv skimrail_logic_tb
+run_bench reset rtl/tb/skimrail_logic_reset_tb.sv skimrail_logic_reset_tb
 
 grep '^FAIL' sequencer.log | head -n 20 >&2 || true
 grep '^unknown output' reset.log | head -n 20 >&2 || true

@@ -16,7 +16,7 @@ import schematic_netlist  # noqa: E402
 
 DECK = ROOT / "benches" / "system.sp"
 POST = ROOT / "benches" / "system_post.py"
-COSIM = ROOT / "build" / "rtl" / "skimrail_seq_cosim.so"
+COSIM = ROOT / "build" / "rtl" / "skimrail_logic_cosim.so"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURES = ("cal_code", "cal_fail", "cal_cycles", "read_error_lanes", "lane3_at_1725mv", "lane3_at_1755mv",

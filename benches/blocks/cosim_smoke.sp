@@ -1,4 +1,4 @@
-* skimrail_seq through d_cosim, calibration against a lane 3 stand-in with its flip at code 90
+* skimrail_logic through d_cosim, calibration against a lane 3 stand-in with its flip at code 90
 
 .param vdd=1.8
 .param target=90
@@ -22,16 +22,20 @@ aconst [high_a low_a] [one zero] bridge_in
 ainputs [clk_a rst_a] [clk rst_n] bridge_in
 .model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 
-* sequencer
-adut [zero zero zero q3 one one one rst_n clk]
-+ [cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
+* sequencer logic, with no recalibration, no override, droop level 4 and no minimum read
+adut [zero one zero zero zero zero zero zero zero zero zero zero zero
++     zero zero zero q3 one one one rst_n clk]
++ [minimum2_d minimum1_d minimum0_d droop_d count2_d count1_d count0_d
++  cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +  code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_d launch_d] sequencer
-.model sequencer d_cosim simulation="build/rtl/skimrail_seq_cosim.so" delay=100p
+.model sequencer d_cosim simulation="build/rtl/skimrail_logic_cosim.so" delay=100p
 
 * outputs back to analog
-aout [cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
+aout [minimum2_d minimum1_d minimum0_d droop_d count2_d count1_d count0_d
++     cal_fail_d cal_done_d valid_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +     code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_d launch_d]
-+    [cal_fail cal_done valid dout6 dout5 dout4 dout3 dout2 dout1 dout0
++    [minimum2 minimum1 minimum0 droop count2 count1 count0
++     cal_fail cal_done valid dout6 dout5 dout4 dout3 dout2 dout1 dout0
 +     code6 code5 code4 code3 code2 code1 code0 cal launch] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
@@ -51,12 +55,18 @@ let final_code = (v(code6)[last]*64 + v(code5)[last]*32 + v(code4)[last]*16 + v(
 let final_dout = (v(dout6)[last]*64 + v(dout5)[last]*32 + v(dout4)[last]*16 + v(dout3)[last]*8
 + + v(dout2)[last]*4 + v(dout1)[last]*2 + v(dout0)[last]) / 1.8
 let fail_flag = v(cal_fail)[last] / 1.8
+let final_count = (v(count2)[last]*4 + v(count1)[last]*2 + v(count0)[last]) / 1.8
+let final_minimum = (v(minimum2)[last]*4 + v(minimum1)[last]*2 + v(minimum0)[last]) / 1.8
+let droop_flag = v(droop)[last] / 1.8
 echo "cal_done_ns = $&done_ns"
 echo "cal_done_cycles = $&done_cycles"
 echo "final_code = $&final_code"
 echo "final_dout = $&final_dout"
 echo "cal_fail = $&fail_flag"
 echo "valid_pulses = $&pulses"
+echo "final_count = $&final_count"
+echo "final_minimum = $&final_minimum"
+echo "droop = $&droop_flag"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module skimrail_seq_reset_tb;
+module skimrail_logic_reset_tb;
 
     localparam int RESET_CYCLES = 6;
     localparam int RUN_CYCLES = 250;
@@ -9,6 +9,11 @@ module skimrail_seq_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic [6:0] q = '0;
+    logic       recal = 1'b0;
+    logic       override_en = 1'b0;
+    logic [6:0] override_code = 7'd90;
+    logic [2:0] droop_level = 3'd5;
+    logic       minimum_read = 1'b0;
     logic       launch;
     logic       cal;
     logic [6:0] code;
@@ -16,11 +21,14 @@ module skimrail_seq_reset_tb;
     logic       valid;
     logic       cal_done;
     logic       cal_fail;
+    logic [2:0] count;
+    logic       droop;
+    logic [2:0] minimum;
 
     int unknown_outputs = 0;
     int samples = 0;
 
-    skimrail_seq dut (.*);
+    skimrail_logic dut (.*);
 
     always #50 clk = ~clk;
 
@@ -32,9 +40,9 @@ module skimrail_seq_reset_tb;
     end
 
     task automatic sample(input string phase);
-        logic [22:0] outputs;
+        logic [29:0] outputs;
 
-        outputs = {launch, cal, code, dout, valid, cal_done, cal_fail};
+        outputs = {launch, cal, code, dout, valid, cal_done, cal_fail, count, droop, minimum};
         samples++;
         if ($isunknown(outputs)) begin
             unknown_outputs++;
@@ -42,7 +50,8 @@ module skimrail_seq_reset_tb;
         end
     endtask
 
-    // run with reset asserted, then released between clock edges
+    // run with reset asserted, then released between clock edges; the run reads the minimum
+    // now and then, and asks for one recalibration under override
     task automatic reset_and_run(input string name);
         rst_n = 1'b0;
         repeat (RESET_CYCLES) begin
@@ -50,12 +59,18 @@ module skimrail_seq_reset_tb;
             sample({name, ", reset asserted"});
         end
         #13 rst_n = 1'b1;
-        repeat (RUN_CYCLES) begin
+        for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
             @(negedge clk);
             sample({name, ", running"});
+            minimum_read = (cycle % 23 == 0);
+            recal = (cycle == 120);
+            override_en = (cycle >= 110 && cycle < 160);
             @(posedge clk);
             #1 sample({name, ", after an edge"});
         end
+        minimum_read = 1'b0;
+        recal = 1'b0;
+        override_en = 1'b0;
     endtask
 
     initial begin : watchdog
