@@ -12,7 +12,7 @@ export ABC_AREA = 1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# slow and fast kit libraries outside the clean supply's 1.71 V to 1.89 V and 0 C to 100 C
+# slow and fast kit libraries beyond the clean supply's 1.71 V to 1.89 V and 0 C to 100 C
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -1,5 +1,7 @@
-# one corner a session, its library alone
-read_liberty $::env(FLOW_LIB)
+# one corner a session, its libraries alone
+foreach library $::env(FLOW_LIB) {
+    read_liberty $library
+}
 read_db $::env(FLOW_RESULTS)/6_final.odb
 
 # constraints before parasitics, so the loads are annotated with the extraction
