@@ -149,3 +149,38 @@ The seven 19 um^2 sense gates about double the load that the P driver was sized 
 of `p` from 1.62 V to 0.18 V grew from 92 ps to 158 ps on the extracted array, and the delay from `launch` to
 `p` from 128 ps to 156 ps (186 ps at ss_cold). The edge stays under 200 ps and the driver was left as drawn,
 but the P driver now takes about 3.7 uW against the 1.9 uW of its budget line.
+
+## Logic bench: Ones count of an expression in Icarus
+
+The first sequencer bench checked the count with `$countones` of a cast, which Icarus Verilog 13 evaluates
+wrongly (`$countones(7'(0))` gave 6). The testbench now counts lanes with a function of its own.
+
+## Logic bench: Recalibration request on the capture edge
+
+The testbench's behavioural model at first missed a recalibration request that arrives on the capture edge
+itself, and reported failures that the RTL did not have. The model now takes the request on that edge, as the
+RTL does.
+
+## Flow: Slack per corner
+
+The timing engine in this OpenROAD has no per-corner option on `report_worst_slack`, so a session with both
+libraries loaded gave one mixed figure. The flow's report script now times each corner in a session of its
+own with only that corner's library.
+
+## Code noise: Noise counted twice
+
+With every node of the frozen crossing held through a large inductor, an inverter's output also carried its
+input node's amplified noise, and the line's last stage read 23.6 ps. Only the probed node's hold is large
+now, and every other hold is a short, so each stage's noise is counted once.
+
+## Code noise: Flip-flop input read up to five times high
+
+The small-signal capacitance of the flip-flop's input node (about 3 fF) misses the master latch behind the
+pass gate (9 to 20 fF), which gave 7.1 ps at ff_hot. The node capacitance is now the operating-point current
+over the transient slew.
+
+## Code noise: Bent slopes near the clock kick
+
+Lanes timed by their `din` crossing gave bent slopes where the `cp` kick coincides (lane 4 read 4.1 ps/mV
+against 8 to 13). The slopes now time `ds` crossing a fixed level, and the flip-flop figure skips lanes that
+decide within 100 ps of `cp`.
