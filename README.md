@@ -20,9 +20,9 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
        └──────────────────────────────────┘
  launch ─> clock_buffers (P driver) ── p ──> sense inverters
         └> delay_line(code[6:0]) ─> clock_buffers (CP driver) ── cp ──> lane_dff x7 ── q[6:0]
- clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_seq
+ clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_logic
  cal ─> clock_buffers (header gate drivers) ── mon_n, ref_n ──> lane 3 headers
- skimrail_seq: launch, cal, code[6:0] to the core; dout[6:0], valid, cal_done, cal_fail out
+ skimrail_logic: launch, cal, code[6:0] to the core; dout[6:0], valid, count, droop, minimum out
 ```
 
 ## Results
@@ -47,9 +47,9 @@ sign-off figures come from `signoff run` on both configurations inside `.ci/run`
 | worst lane sigma, 20 seeds (mismatch, extracted) | at most 5 mV | 3.15 mV (lane 6) | | |
 | lane offsets from lane 3, array alone (array_offsets in `signoff/sense_array.toml`, extracted) | at most 40 mV | 11.41 mV | 14.92 mV | 19.84 mV |
 | `vref` pin current between samples (reference_load, the project's own row) | at most 150 nA | 1.40 nA | 0.21 nA | 107.6 nA |
-| sequencer bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
+| logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
 | model against transistors | at most 10 mV | not built | | |
-| sequencer flow: routing, setup and hold slack | 0, at least 0 | not built | | |
+| logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.09 ns, 0.103 ns | | |
 
 The lane thresholds at tt are 1629.5, 1668.3, 1704.8, 1736.1, 1774.8, 1817.3 and 1858.9 mV for lanes 0 to 6.
 The lane sigmas over the 20 seeds are 2.55, 2.24, 2.05, 2.53, 3.11, 3.11 and 3.15 mV, 2.71 mV pooled. The
@@ -143,6 +143,32 @@ The thresholds bench calibrates at 102 when its rail is held at 1.80 V as in the
 the two comes from the calibration rail and one from the benches. One code is about 2.2 mV of lane 3 threshold
 at ff_hot, so the system bench reads at most about 4.4 mV low against the lane bench.
 
+### Logic and its flow
+
+The logic bench compiles every file of `rtl/` in Icarus and runs two testbenches. The first drives
+`skimrail_logic` against a behavioural model of its own, clock by clock, with the encoder checked on all 128
+lane codes, droop at every count and level, the minimum with unequal values in both orders and cleared on
+read, recalibration without reset to five new codes, and the override. It made 190926 checks with no failure.
+The reset testbench checks all 30 output bits for unknowns after two resets, with reads and a recalibration
+under override, and found none (`signoff sim signoff/skimrail.toml logic --corner tt`).
+
+`flow/run.sh` hardens `skimrail_logic` with the kit's stock OpenROAD flow on sky130hd, then times the routed
+layout at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, each in a session of its own
+with a 5% derate, early and late. The platform has one extraction rules file, so both corners use the same
+parasitics. `signoff sim signoff/skimrail.toml flow --corner tt` gave no router violation, a worst setup slack
+of 3.09 ns (the `launch` output, held to 5 ns after the clock) and a worst hold slack of 0.103 ns (reset
+removal into `cal_done` at the fast library), with 332 cells on a core of 5237.5 um2, in 83 s on two threads.
+
+### Code noise
+
+The code noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. `model/noise.py` freezes the circuit at each edge's crossing, takes the node's noise current from
+`.noise`, integrates it over the edge's charge window, and divides by the slew (`doc/notes/code_noise.md`).
+With the extracted array at the calibrated code and the rail at 1.74 V, the sense edges give 1.6 ps to 2.0 ps,
+the delay line and CP driver 3.1 ps and the flip-flop 1.4 ps at tt, and the widest 10 % to 90 % transition is
+1.03 mV at tt, 0.75 mV at ss_cold and 1.42 mV at ff_hot (`python3 scripts/code_noise.py CORNER --array
+build/extracted/sense_array.spice`), against the specification's stretch aim of 5 mV.
+
 ### Planted faults
 
 Each fault is a patch that `signoff` applies to a copy of the project, and each was caught in the sign-off
@@ -209,9 +235,36 @@ nothing, and the whole run stays inside the specification's aim of 30 minutes.
 | `code[6:0]` | input | delay code; a higher code gives a longer delay and lower thresholds |
 | `q[6:0]` | output | lane flip-flop outputs, captured by the sequencer on cycle 2 |
 
-The sequencer `rtl/skimrail_seq.sv` drives `launch`, `cal` and `code`, and returns the captured code on
-`dout[6:0]` with a one-cycle `valid` pulse. `cal_done` rises at the end of calibration, about 85 cycles after
-reset release, and `cal_fail` is set with it when the search ended at code 0 or 127.
+The logic top `rtl/skimrail_logic.sv` holds the sequencer, which drives `launch`, `cal` and `code`, and the
+blocks that read its captured code. It is the module that the system bench runs through d_cosim and that the
+OpenROAD flow hardens.
+
+| Port | Direction | Width | Level | Reset value | Description |
+|---|---|---|---|---|---|
+| `clk` | input | 1 | rising edge | | 10 MHz clock from the clock receiver |
+| `rst_n` | input | 1 | low | | asynchronous reset; the sample counter waits for its synchronised release |
+| `q[6:0]` | input | 7 | 1 = lane above its threshold | | lane flip-flop outputs, taken on the edge that opens cycle 2 |
+| `recal` | input | 1 | high, one clock | | requests a new search; taken only while `cal_done` is high, acted on at the next capture edge |
+| `override_en` | input | 1 | high | | replaces the search's code at the delay line from the next capture edge |
+| `override_code[6:0]` | input | 7 | binary | | delay code while `override_en` is high |
+| `droop_level[2:0]` | input | 3 | binary | | `droop` is asserted while the count is below this level; 0 never asserts it |
+| `minimum_read` | input | 1 | high, one clock | | re-arms `minimum` to 7, or to the sample of its valid cycle |
+| `launch` | output | 1 | high | 0 | cycle 0 of every sample |
+| `cal` | output | 1 | high | 1 | lane 3 on `vref` during a search |
+| `code[6:0]` | output | 7 | binary | 64 | delay code, changes only on a capture edge |
+| `dout[6:0]` | output | 7 | thermometer | 0 | captured lanes, held through a recalibration |
+| `valid` | output | 1 | high, one clock | 0 | cycle 2 of each normal sample |
+| `cal_done` | output | 1 | high | 0 | set at the end of a search, cleared when a recalibration starts |
+| `cal_fail` | output | 1 | high | 0 | the search ended at code 0 or 127; updated at the end of each search |
+| `count[2:0]` | output | 3 | binary | 0 | ones count of `dout`, combinational from `dout` |
+| `droop` | output | 1 | high | 0 | `count < droop_level`, registered one clock after `dout`, low until the first sample |
+| `minimum[2:0]` | output | 3 | binary | 7 | lowest count since the last read, one clock after `dout` |
+
+The count is the number of lanes that read 1, so a code with one bubble reads within one lane of its
+thermometer code. A recalibration request reruns the settling sample and the seven search samples without a
+reset, and `cal_done` returns at most 100 cycles after the request. Meanwhile `dout`, `count`, `droop` and
+`minimum` hold and `valid` stays low. The override replaces the search's code at the delay line from the next
+capture edge, for test.
 
 ## Operation
 
@@ -251,7 +304,8 @@ under `PDK_ROOT`, which come with the machine.
 | `sigma-shares` | the mismatch bench with mismatch on in one block at a time |
 | `crossing-blocks`, `crossing-system` | the block benches and the system bench at the six crossings |
 | `crossings` | the `crossings` bench outside sign-off |
-| `logic-bench`, `cosim-smoke` | the sequencer's Icarus bench, and the sequencer alone in ngspice |
+| `logic-bench`, `cosim-smoke` | the logic's Icarus benches, and the logic top alone in ngspice through d_cosim |
+| `code-noise` | the code-noise estimate from `.noise` at `NOISE_CORNER` (tt by default) |
 
 Each block target takes `BLOCK_CORNER` (a locked corner or a crossing of `scripts/corner_header.py`).
 
@@ -261,7 +315,9 @@ Each block target takes `BLOCK_CORNER` (a locked corner or a crossing of `script
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core `skimrail.spice`, and the lane table `sense_array_lanes.tsv` |
 | `layout/` | the Magic script of the sense array |
-| `rtl/` | sequencer, its d_cosim wrapper and its Icarus testbenches |
+| `rtl/` | the logic top, the sequencer, the count, droop and minimum blocks, the d_cosim wrapper and the Icarus testbenches |
+| `flow/` | the OpenROAD flow script of the logic, its configuration, constraints and report parser |
+| `model/` | the code-noise estimate |
 | `benches/` | the system deck, the lane, array and reference benches, their measurements and the block decks |
 | `scripts/` | the schematic generator, corner headers, the sigma and crossing runners, the layout picture |
 | `signoff/` | the locked limits, the two configurations and the pending list |
