@@ -1,0 +1,333 @@
+# skimrail datasheet
+
+skimrail is a hard macro on SKY130 that reads a processor core rail (`vmon`) as a 7-lane thermometer code once
+every microsecond, for an adaptive voltage scaling loop. It runs from a clean 1.8 V supply. Each lane is an
+inverter powered from the rail through a PMOS header and loaded by a graded MIM capacitor. A launch edge
+starts all seven inverters at once, and the same edge, delayed by a current-starved delay line on the clean
+supply, clocks seven flip-flops. A lane reads 1 when the rail was high enough for its
+inverter to reach the flip-flop first. The nominal thresholds climb from 1.62 V (lane 0) to 1.86 V (lane 6)
+in 40 mV steps.
+
+The race drifts with process and temperature, so the macro calibrates itself after reset. Lane 3 is moved
+from the rail onto a 1.74 V reference by its header pair, and the logic searches the 7-bit delay code for the
+code at which lane 3 flips there. The other lanes keep their places relative to lane 3 through the ratios of
+their capacitors.
+
+The macro has two parts. The analog core `skimrail` holds the sense array, the lane flip-flops, the delay
+line, the clock buffers and the reference decoupling. The logic top `skimrail_logic` runs the sample
+sequence and the calibration, and adds a lane count, a droop flag, a minimum hold, a recalibration request
+and a code override.
+
+## Block diagram
+
+```
+ vmon ─┬──────────────────────────────────┐
+ vref ─┤ header pair x7 ── vs[i]           │ sense_array (drawn)
+       │ sense inverter x7 ── ds[i] ── MIM units, graded
+       └──────────────────────────────────┘
+ launch ─> clock_buffers (P driver) ── p ──> sense inverters
+        └> delay_line(code[6:0]) ─> clock_buffers (CP driver) ── cp ──> lane_dff x7 ── q[6:0]
+ clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_logic
+ cal ─> clock_buffers (header gate drivers) ── mon_n, ref_n ──> lane 3 headers
+ vref ── vref_decap (about 30 pF)
+ skimrail_logic: launch, cal, code[6:0] to the core
+                 dout[6:0], valid, count[2:0], droop, minimum[2:0], cal_done, cal_fail to the system
+```
+
+## Ports
+
+### Analog core `skimrail`
+
+Digital pins of the core swing between `vss` and `vdd`. In the benches the logic's boundary cells run from a
+separate supply at the level of `vdd`, and the logic's power is not counted in any figure of this datasheet.
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.71 V to 1.89 V | clean supply and ground |
+| `vmon` | analog input | 1.60 V to 1.90 V | monitored core rail, which powers the lanes |
+| `vref` | analog input | 1.74 V | calibration reference, decoupled on chip by about 30 pF |
+| `clk_pad` | input | 10 MHz, `vss` to `vdd` | clock from the pad |
+| `clk` | output | `vdd` | buffered clock to the logic, sized for about 100 fF of clock pins |
+| `launch` | input | high | from the logic, high for cycle 0 of each sample |
+| `cal` | input | high | from the logic, moves lane 3 onto `vref` |
+| `code[6:0]` | input | binary | delay code; a higher code gives a longer delay and lower thresholds |
+| `q[6:0]` | output | 1 = lane above its threshold | lane flip-flop outputs |
+
+### Logic top `skimrail_logic`
+
+| Port | Direction | Width | Level | Reset value | Description |
+|---|---|---|---|---|---|
+| `clk` | input | 1 | rising edge | | 10 MHz clock from the clock receiver |
+| `rst_n` | input | 1 | low | | asynchronous reset; the sample counter waits for its synchronised release |
+| `q[6:0]` | input | 7 | 1 = lane above its threshold | | lane flip-flop outputs, taken on the edge that opens cycle 2 |
+| `recal` | input | 1 | high, one clock | | requests a new search; taken only while `cal_done` is high, acted on at the next capture edge |
+| `override_en` | input | 1 | high | | replaces the search's code at the delay line from the next capture edge |
+| `override_code[6:0]` | input | 7 | binary | | delay code while `override_en` is high |
+| `droop_level[2:0]` | input | 3 | binary | | `droop` is asserted while the count is below this level; 0 never asserts it |
+| `minimum_read` | input | 1 | high, one clock | | re-arms `minimum` to 7, or to the sample of its valid cycle |
+| `launch` | output | 1 | high | 0 | cycle 0 of every sample |
+| `cal` | output | 1 | high | 1 | lane 3 on `vref` during a search |
+| `code[6:0]` | output | 7 | binary | 64 | delay code, changes only on a capture edge |
+| `dout[6:0]` | output | 7 | thermometer | 0 | captured lanes, held through a recalibration |
+| `valid` | output | 1 | high, one clock | 0 | cycle 2 of each normal sample |
+| `cal_done` | output | 1 | high | 0 | set at the end of a search, cleared when a recalibration starts |
+| `cal_fail` | output | 1 | high | 0 | the search ended at code 0 or 127; updated at the end of each search |
+| `count[2:0]` | output | 3 | binary | 0 | number of lanes set in `dout`, combinational from `dout` |
+| `droop` | output | 1 | high | 0 | `count < droop_level`, registered one clock after `dout`, low until the first sample |
+| `minimum[2:0]` | output | 3 | binary | 7 | lowest count since the last read, one clock after `dout` |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| clean supply `vdd` | 1.71 | 1.80 | 1.89 | V |
+| monitored rail `vmon` | 1.60 | | 1.90 | V |
+| reference `vref` | | 1.74 | | V |
+| clock at `clk_pad` | | 10 | | MHz |
+| sample rate | | 1 | | MS/s |
+| temperature | 0 | 27 | 100 | C |
+
+The figures below are given at the three corners of the specification.
+
+| Corner | Process | `vdd` | Temperature | Resistors and capacitors | `vref` |
+|---|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical | 1.74 V |
+| ss_cold | slow | 1.71 V | 0 C | high | 1.74 V |
+| ff_hot | fast | 1.89 V | 100 C | low | 1.74 V |
+
+The benches drive the macro as a board would. The clock comes from a 50 ohm source with 1 ns edges into 1 pF
+of pad, the reference from a 10 ohm source through 2 nH, and the rail through 0.1 ohm and 1 nH of package into
+2 nF of rail decoupling. The clean supply is fed through 0.5 ohm.
+
+## Operation
+
+### Sample
+
+A sample is ten cycles of the 10 MHz clock. `launch` is high for cycle 0. Its rising edge makes the P driver
+pull `p` low, which starts every sense inverter charging its `ds` node from its own `vs`. The same edge runs
+through the delay line and the CP driver and raises `cp` T(code) later, which clocks the seven lane
+flip-flops. A lane whose `ds` crossed the flip-flop's decision level before `cp` reads 1. From cycle 1 to the
+next launch `p` is high and every `ds` is held low.
+
+The logic takes `q` on the edge that opens cycle 2, about 195 ns after `cp`, so a lane that decided late has
+long resolved. On that edge `dout` is loaded, `valid` is high for cycle 2, and `code` and `cal` may change.
+They never change between a launch and its capture.
+
+| Cycle | Event |
+|---|---|
+| 0 | `launch` high, `p` falls, the lanes race `cp` |
+| 1 | `launch` low, `p` high, every `ds` held low |
+| 2 | `q` captured on its opening edge, `dout` loaded, `valid` high, `code` and `cal` updated |
+| 3 to 9 | idle |
+
+### Calibration
+
+After `rst_n` is released the sample counter waits two clocks for the synchronised release. The logic holds
+`cal` high, so lane 3 runs on `vref`, and `code` at 64. The first sample only settles the reference path. Seven
+search samples follow, from bit 6 down to bit 0. Each trial bit is kept when lane 3 reads 0 and cleared when
+it reads 1, so the search ends at the largest code at which lane 3 still reads 0 on the reference. `cal` is
+released at the capture edge of the last search sample, and the next sample is the first normal one. Its
+capture raises `cal_done` and the first `valid`, 85 cycles after the release of reset at every corner (run
+S). `cal_fail` is set with `cal_done` when the search ended at code 0 or 127, because the reference was then
+not bracketed.
+
+The search alone would leave the middle threshold at most one code above 1.74 V, and one code is about
+0.56 % of the delay (run B). On the extracted array lane 3 lands 3.9 mV to 4.8 mV below the reference at the
+three corners (run T). This is mostly because the lane benches calibrate with the rail at 1.60 V, where the
+other lanes rise more slowly than when they are read, and their `ds` lines couple into lane 3's by about
+9 fF.
+
+### Lane count, droop and minimum
+
+`count` is the number of lanes set in `dout`. It is a ones count rather than a thermometer decode, so a code
+with one lane flipped out of order still reads within one lane of the true count. `droop` is a registered
+`count < droop_level`. It follows a new count one clock after `dout` and a new level on the next clock, and it
+is held low until the first sample. A level of 0 disables it.
+
+`minimum` holds the lowest count since it was last read. A `minimum_read` pulse re-arms it to 7, the top
+count, so that the next sample of any count sets it. When the read falls in the `valid` cycle of a sample,
+that sample was not yet in the value read, so the register is re-armed to its count instead.
+
+### Recalibration
+
+A `recal` pulse is taken only while `cal_done` is high, and a request made during a search is dropped. The
+search restarts on the next capture edge, or on that edge itself when the request is seen there. At the
+restart `cal` rises, `code` returns to 64 and `cal_done` falls. The settling sample and the seven search
+samples then run as after reset, and `cal_done` rises again 90 cycles after the restart edge, at most 100
+cycles after the request (run L). `cal_fail` is updated then. During the search `dout` holds the last sample
+and `valid` stays low, so `count`, `droop` and `minimum` hold too.
+
+### Code override
+
+While `override_en` is high, `override_code` drives the delay line from the next capture edge on. The search
+keeps its own code, and `code` returns to it at the first capture edge after `override_en` falls. Note that a
+search run under the override sees lane 3 at the override's delay, so its result calibrates nothing. With an
+override above the calibrated code such a search ends at 0 and sets `cal_fail`.
+
+## Characteristics
+
+### Runs
+
+Every figure in the tables below names one of these runs at the corner of its column. The runs marked
+extracted simulate the drawn sense array from its extracted netlist (capacitance only) with the flip-flops,
+delay line, clock buffers and reference decoupling as schematics. The sign-off run is `.ci/run` on main of
+2026-12-24, which ran `signoff run` on both configurations. A cell left empty holds a figure that is given
+at tt only.
+
+| Run | Command | From |
+|---|---|---|
+| T | `signoff sim signoff/skimrail.toml thresholds --corner CORNER` | extracted |
+| S | `signoff sim signoff/skimrail.toml system --corner CORNER` (at tt through `make demo`, which runs the same) | extracted |
+| R | `signoff sim signoff/skimrail.toml reference_load --corner CORNER` | extracted |
+| M | mismatch bench of the sign-off run (`signoff run signoff/skimrail.toml`), seeds 1 to 20 at tt | extracted |
+| N | `python3 scripts/code_noise.py CORNER --array build/extracted/sense_array.spice` | estimate from `.noise`, extracted |
+| B | `make delay-line-typ`, `make lane-dff-typ` (tt) and `make delay-line-codes` (three corners) | schematic |
+| L | `signoff sim signoff/skimrail.toml logic --corner tt`, and the RTL | logic simulation in Icarus |
+| F | `signoff sim signoff/skimrail.toml flow --corner tt` | routed logic layout |
+| A | `signoff run signoff/sense_array.toml` of the sign-off run | drawn sense array |
+| E | `make area-estimate` | schematic, estimate |
+| D | `make model-drift` | model |
+
+### Thresholds and reading
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| lane 0 threshold | 1620 mV ± 40 mV | 1629.5 mV | 1632.3 mV | 1618.9 mV | T |
+| lane 1 threshold | 1660 mV ± 40 mV | 1668.3 mV | 1671.4 mV | 1659.2 mV | T |
+| lane 2 threshold | 1700 mV ± 40 mV | 1704.8 mV | 1707.0 mV | 1698.9 mV | T |
+| lane 3 threshold | 1740 mV ± 15 mV | 1736.1 mV | 1735.2 mV | 1736.1 mV | T |
+| lane 4 threshold | 1780 mV ± 40 mV | 1774.8 mV | 1775.2 mV | 1777.0 mV | T |
+| lane 5 threshold | 1820 mV ± 40 mV | 1817.3 mV | 1813.6 mV | 1824.5 mV | T |
+| lane 6 threshold | 1860 mV ± 40 mV | 1858.9 mV | 1852.3 mV | 1877.3 mV | T |
+| delay code of the thresholds above | none | 65 | 17 | 111 | T |
+| middle lane error from 1.74 V | at most 15 mV | 3.91 mV | 4.84 mV | 3.91 mV | T |
+| worst lane error from nominal | at most 40 mV | 9.53 mV | 12.34 mV | 17.34 mV | T |
+| codes with a bubble, rail 1.60 V to 1.90 V in 10 mV steps | 0 | 0 | 0 | 0 | T |
+| lane threshold sigma, lanes 0 to 6 (20 seeds) | at most 5 mV each | 2.55, 2.24, 2.05, 2.53, 3.11, 3.11, 3.15 mV | | | M |
+| least spacing of adjacent lanes (20 seeds) | at least 15 mV | 28.0 mV | | | M |
+| read error, rail stepped through 1.60, 1.68, 1.76, 1.84, 1.90 V | at most 1 lane | 0 | 0 | 0 | S |
+| lanes read at those five levels | none | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | S |
+| threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 1.03 mV | 0.75 mV | 1.42 mV | N |
+| lane threshold drift with `vdd`, calibrated code held (model) | none | `make model-drift` | | | D |
+| lane threshold drift with temperature, calibrated code held (model) | none | `make model-drift` | | | D |
+
+The thresholds bench calibrates with the rail held at 1.60 V, so that a reference path that is open or on the
+wrong lane moves the middle lane. The system bench, whose rail sits at 1.80 V during calibration, ends two or
+three codes lower. The specification states the transition width from the model. Its figure here comes from the
+`.noise` estimate of the sense edges, the delay line and the flip-flop, divided by each lane's threshold
+slope, and the widest lane is lane 0 at every corner.
+
+### Calibration and timing
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| calibration cycles from reset release to `cal_done` | at most 128 | 85 | 85 | 85 | S |
+| calibrated code | 10 to 117 (stretch) | 62 | 15 | 108 | S |
+| lane 3 at the calibrated code, rail at 1.725 V and 1.755 V | none | 0 and 1 | 0 and 1 | 0 and 1 | S |
+| recalibration, request to `cal_done` | none | at most 100 cycles | | | L |
+| `launch` rising to `p` falling | none | 0.260 ns | | | B |
+| `launch` to `cp`, T(0) | none | 3.60 ns | 6.11 ns | 2.29 ns | B |
+| `launch` to `cp`, T(64) | none | 5.65 ns | 9.49 ns | 3.58 ns | B |
+| `launch` to `cp`, T(127) | none | 7.64 ns | 12.78 ns | 4.82 ns | B |
+| mean delay step, share of T(64) | none | 0.563 % | 0.553 % | 0.557 % | B |
+| smallest delay step | none | -0.20 LSB | -0.33 LSB | 0.63 LSB | B |
+| lane flip-flop clock to `q` | none | 268 ps | | | B |
+
+The delay line must have no step below -1 LSB, or the search can stop on the wrong side of a step. Its
+smallest steps, at code 96 at tt and ss_cold, stay inside that rule.
+
+### Power
+
+Power is the mean of each pin's current times its voltage over five samples with the rail held at 1.80 V
+after calibration, measured at the macro's own pins.
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| power from `vdd` | none | 8.10 uW | 7.16 uW | 15.14 uW | S |
+| power from `vmon` | none | 5.47 uW | 6.31 uW | 4.83 uW | S |
+| power from `vref` | none | 0.00 uW | 0.00 uW | -0.01 uW | S |
+| total power at the pins, 1 MS/s | at most 20 uW at tt | 13.57 uW | 13.47 uW, not judged | 19.96 uW, not judged | S |
+| `vref` pin current between samples, rail 1.60 V to 1.90 V | at most 150 nA (the project's own row) | 1.40 nA | 0.21 nA | 107.6 nA | R |
+
+The specification states power at typical only. A negative figure means that the pin returns current to its
+source. The worst `vref` current flows with `cal` high and the rail at 1.90 V, where lane 3's monitor header, which is off, leaks from the rail into the reference once the rail
+is above the clean supply. At ff_hot 107.6 nA moves a 10 ohm reference by about 1 uV.
+
+![power by block and by pin at tt](power_by_block.png)
+
+The plot above is made by `make datasheet-power-plot` (part of `make datasheet-plots`). It reads the block
+runs `make delay-line-typ` and `make lane-dff-typ` at tt, which simulate schematics with stand-in loads, and
+the pin powers of the system bench at tt from `make demo`, which simulates the extracted array. The block
+runs drive stand-in loads, such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars
+are shares of the clean supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins
+of the system bench are the figures that the specification judges.
+
+### Model records
+
+The Python model of the lane thresholds takes its parameters from block characterisations at the same corner.
+It gives the records that are too long for transistor runs. Both plots below are model figures at tt.
+
+![lane thresholds against the delay code, model, tt](thresholds_by_code.png)
+
+`make datasheet-codes-plot` draws the lane thresholds at every delay code from `build/model/codes_tt.txt`,
+which `make model-codes` writes.
+
+![transfer curve, model, tt](transfer_curve.png)
+
+`make datasheet-transfer-plot` draws the lanes read against the die-side rail in 1 mV steps at the calibrated
+code, from `build/model/transfer_tt.txt`, which `make model-transfer` writes. The dashed curve steps at the
+nominal thresholds.
+
+### Logic
+
+The kit's stock OpenROAD flow places and routes `skimrail_logic` on sky130_fd_sc_hd at 40 % utilisation. It
+times the routed layout with the kit's ss library at 100 C and 1.60 V and its ff library at -40 C and 1.95 V,
+which lie beyond the operating conditions, with a 5 % derate on cells and nets.
+
+| Figure | Specification's limit | Value | Run |
+|---|---|---|---|
+| failed checks of the self-checking bench | 0 | 0 | L |
+| outputs unknown after reset | 0 | 0 | L |
+| violations left by the detailed router | 0 | 0 | F |
+| worst setup slack, slow library | at least 0 | 3.094 ns | F |
+| worst setup slack, fast library | at least 0 | 4.212 ns | F |
+| worst hold slack, slow library | at least 0 | 0.197 ns | F |
+| worst hold slack, fast library | at least 0 | 0.103 ns | F |
+| standard cells, taps and fill not counted | none | 332 | F |
+
+## Area
+
+| Block | Area | Specification's limit | Run |
+|---|---|---|---|
+| sense array | 11742 um^2 | none | A |
+| logic `skimrail_logic`, core area | 5237.5 um^2 | none | F |
+| delay line | 1153 um^2 | none | E |
+| lane flip-flops, seven | 608 um^2 | none | E |
+| clock buffers | 129 um^2 | none | E |
+| reference decoupling | 5064 um^2 | none | E |
+| total | about 23900 um^2 | none | |
+
+The total adds a drawn, a routed and four estimated figures. The flip-flops, delay line, clock buffers and
+reference decoupling are not drawn. Their areas are estimated by `scripts/area_estimate.py` from the device
+areas in their netlists, as the gate area plus the drain and source areas given on each transistor and the
+plate area of each MIM capacitor, multiplied by an assumed factor for each kind of device.
+
+| Device | Factor | Reason |
+|---|---|---|
+| transistor | 4 | wells, taps, contacts and local wiring around devices of a few um^2 |
+| MOS capacitor (drain, source and body on one net) | 1.25 | one large gate with its contact ring and a tap |
+| MIM capacitor | 5.65 | the drawn array's site of 5.3 um by 2.4 um over a 1.5 um unit's plate |
+
+The MIM units are counted beside the transistors, although they could sit above them. Applied to the sense
+array's schematic, the same estimate gives 4340 um^2 against the 11742 um^2 drawn. The drawn array also
+carries a ring of dummy units, the `ds` buses with a shield and an n-well for each lane, which the estimate
+does not count, so the estimate of the four schematic blocks is likely to be low as well.
+
+## Layout
+
+![sense array layout](sense_array.png)
+
+The sense array is drawn in Magic from the kit's device generators. Its MIM units sit in a common-centroid grid
+of 25 by 13 sites with a ring of dummies on one `vss` bottom plate, and every lane's units are point-symmetric
+about the centre. `signoff run signoff/sense_array.toml` gave no DRC violation and an LVS match. The picture
+is made from the built GDS by `make layout-png`.
