@@ -29,7 +29,7 @@ and a code override.
         └> delay_line(code[6:0]) ─> clock_buffers (CP driver) ── cp ──> lane_dff x7 ── q[6:0]
  clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_logic
  cal ─> clock_buffers (header gate drivers) ── mon_n, ref_n ──> lane 3 headers
- vref ── vref_decap (about 30 pF)
+ vref ── vref_decap (MOS capacitors)
  skimrail_logic: launch, cal, code[6:0] to the core
                  dout[6:0], valid, count[2:0], droop, minimum[2:0], cal_done, cal_fail to the system
 ```
@@ -45,7 +45,7 @@ separate supply at the level of `vdd`, and the logic's power is not counted in a
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.71 V to 1.89 V | clean supply and ground |
 | `vmon` | analog input | 1.60 V to 1.90 V | monitored core rail, which powers the lanes |
-| `vref` | analog input | 1.74 V | calibration reference, decoupled on chip by about 30 pF |
+| `vref` | analog input | 1.74 V | calibration reference, decoupled on chip by 30.6 pF at tt (`make vref-decap-typ`, schematic) |
 | `clk_pad` | input | 10 MHz, `vss` to `vdd` | clock from the pad |
 | `clk` | output | `vdd` | buffered clock to the logic, sized for about 100 fF of clock pins |
 | `launch` | input | high | from the logic, high for cycle 0 of each sample |
@@ -134,8 +134,7 @@ not bracketed.
 The search alone would leave the middle threshold at most one code above 1.74 V, and one code is about
 0.56 % of the delay (run B). On the extracted array lane 3 lands 3.9 mV to 4.8 mV below the reference at the
 three corners (run T). This is mostly because the lane benches calibrate with the rail at 1.60 V, where the
-other lanes rise more slowly than when they are read, and their `ds` lines couple into lane 3's by about
-9 fF.
+other lanes rise more slowly than when they are read, and their `ds` lines couple into lane 3's.
 
 ### Lane count, droop and minimum
 
@@ -213,8 +212,8 @@ at tt only.
 
 The thresholds bench calibrates with the rail held at 1.60 V, so that a reference path that is open or on the
 wrong lane moves the middle lane. The system bench, whose rail sits at 1.80 V during calibration, ends two or
-three codes lower. The specification states the transition width from the model. Its figure here comes from the
-`.noise` estimate of the sense edges, the delay line and the flip-flop, divided by each lane's threshold
+three codes lower. The specification states the transition width from the model. Its figure here comes from
+the `.noise` estimate of the sense edges, the delay line and the flip-flop, divided by each lane's threshold
 slope, and the widest lane is lane 0 at every corner.
 
 ### Calibration and timing
@@ -250,17 +249,18 @@ after calibration, measured at the macro's own pins.
 | `vref` pin current between samples, rail 1.60 V to 1.90 V | at most 150 nA (the project's own row) | 1.40 nA | 0.21 nA | 107.6 nA | R |
 
 The specification states power at typical only. A negative figure means that the pin returns current to its
-source. The worst `vref` current flows with `cal` high and the rail at 1.90 V, where lane 3's monitor header, which is off, leaks from the rail into the reference once the rail
-is above the clean supply. At ff_hot 107.6 nA moves a 10 ohm reference by about 1 uV.
+source. The worst `vref` current flows with `cal` high and the rail at 1.90 V, where lane 3's monitor header,
+which is off, leaks from the rail into the reference once the rail is above the clean supply. At ff_hot
+107.6 nA moves a 10 ohm reference by about 1 uV.
 
 ![power by block and by pin at tt](power_by_block.png)
 
 The plot above is made by `make datasheet-power-plot` (part of `make datasheet-plots`). It reads the block
-runs `make delay-line-typ` and `make lane-dff-typ` at tt, which simulate schematics with stand-in loads, and
-the pin powers of the system bench at tt from `make demo`, which simulates the extracted array. The block
-runs drive stand-in loads, such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars
-are shares of the clean supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins
-of the system bench are the figures that the specification judges.
+runs `make delay-line-typ` and `make lane-dff-typ` at tt, which simulate schematics, and the pin powers of the
+system bench at tt from `make demo`, which simulates the extracted array. The block runs drive stand-in loads,
+such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars are shares of the clean
+supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins of the system bench are
+the figures that the specification judges.
 
 ### Model records
 
