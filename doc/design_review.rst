@@ -24,8 +24,8 @@ made by reading every cell, bench and measurement and by simulating a sense even
      - Sense PMOS pfet_01v8 of at least 8 um\ :sup:`2`, never lvt. Flip-flop master inverters of at least
        1 um\ :sup:`2` a device. A budget line for the common terms and a target of 3.5 mV.
      - ``mismatch`` bench (20 seeds at tt, rows lane0_sigma to lane6_sigma and lane_spacing), results in the
-       README. The flip-flop offset run ``make lane-dff-offset`` (tt, seeds 1 to 20) gave 19.4 ps of decision
-       offset sigma, 1.43 mV of lane threshold against the 2.0 mV budgeted.
+       README. The flip-flop offset run ``make lane-dff-offset`` (tt, seeds 1 to 20) gave 16.9 ps of decision
+       offset sigma on the resized flip-flop, 1.24 mV of lane threshold against the 2.0 mV budgeted.
    * - R2
      - Power averaged over a window that held a rail step counts the recharge of the 2 nF rail decoupling
        (about 54 uW, negative after a downward step). ``clk`` drove 2 fF where 100 fF of sequencer clock was
@@ -34,7 +34,7 @@ made by reading every cell, bench and measurement and by simulating a sense even
      - Zero-volt probes at the IP's own ``vdd``, ``vmon`` and ``vref`` pins. Six samples at 1.80 V after
        calibration, power over the last five. ``clk`` loaded with about 100 fF of kit clock-cell inputs.
      - ``system`` bench power_uw at tt, and ``test_power_of_a_known_load_in_both_directions`` in
-       tests/cases/test_measure.py. Met: 12.8 uW at tt in the sign-off run recorded in the README.
+       tests/cases/test_measure.py. Met: 13.57 uW at tt in the sign-off run recorded in the README.
    * - R3
      - Legs that add current give a delay of 1/(m + 127 - code), so range and LSB cannot both hold, and an
        NMOS-starved line calibrates near code 8 at ff_hot.
