@@ -79,6 +79,29 @@ def bisect_threshold(reads_one, low, high, steps):
     return 0.5 * (low + high) + offset
 
 
+def bracket_from(reads_one, guess, step, shifts=6):
+    """From a guess, rails a doubling step apart on the side where the lane flips: (reads 0, reads 1)."""
+    if step <= 0:
+        raise MeasureError(f"step of {step} V")
+    previous = guess
+    above = reads_one(guess)
+    direction = -1 if above else 1
+    for _ in range(shifts):
+        probe = previous + direction * step
+        if reads_one(probe) != above:
+            return (probe, previous) if above else (previous, probe)
+        previous = probe
+        step *= 2
+    raise MeasureError(f"still reads {int(above)} at {previous:.4f} V")
+
+
+def bisections(low, high, resolution):
+    """Bisections that narrow a bracket to the resolution or below, at least one."""
+    if not low < high or resolution <= 0:
+        raise MeasureError(f"bracket {low} to {high} at {resolution}")
+    return max(1, math.ceil(math.log2((high - low) / resolution - 1e-9)))
+
+
 def threshold_figures(thresholds, reference):
     if len(thresholds) != LANES:
         raise MeasureError(f"{len(thresholds)} lane thresholds, {LANES} expected")
