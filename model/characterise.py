@@ -8,14 +8,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+from lanes import CALIBRATION_RAIL, LAUNCH_NS  # noqa: E402
 from ngshared import NgSpice, SimulationError  # noqa: E402
 
 LANES = 7
 MIDDLE = 3
 BITS = 7
 
-# the lane bench's launch instant and integration settings, so that both count time alike
-LAUNCH_NS = 3.0
+# the lane bench's integration settings, so that both count time alike
 STEP = "20p"
 MAX_STEP = "250p"
 OPTIONS = ".options method=gear trtol=1"
@@ -26,7 +26,6 @@ SENSE_WINDOW_NS = 30.0
 PARKED_LINE_NS = 80.0
 
 SENSE_RAILS = (1.50, 1.58, 1.66, 1.74, 1.82, 1.90, 1.98)
-CALIBRATION_RAIL = 1.60
 
 # lane supplies of the flip-flop deck, for ramps as slow and as fast as the lanes' at codes 0 to 127
 RAMP_SUPPLIES = (1.62, 1.74, 1.86)
@@ -164,17 +163,6 @@ xflop d cp q vdd 0 lane_dff
 def first_crossing(times, values, level, rising=True, after=0.0):
     found = [time for time in measure.crossings(times, values, level, rising) if time >= after]
     return found[0] if found else None
-
-
-def value_at(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise CharacterisationError(f"{at} s lies outside the run")
-    for index in range(1, len(times)):
-        if times[index] >= at:
-            span = times[index] - times[index - 1]
-            share = 0.0 if span == 0 else (at - times[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
 
 
 class Run:

@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.characterise import boundary, delay_table, table_codes  # noqa: E402
+from model.characterise import boundary, delay_table, environment, sense_deck, table_codes  # noqa: E402
 from model.thresholds import (DelayTable, FlipFlop, LaneParameters, ModelError, SenseCurve,  # noqa: E402
                               search_code, transition_widths, widest)
 
@@ -198,3 +198,21 @@ def test_garbled_characterisation_fails(garble):
     garble(data)
     with pytest.raises(ModelError):
         LaneParameters.from_dict(data)
+
+
+def test_environment_keeps_the_board_and_drops_the_core():
+    text = environment()
+    assert "rsupply vdd_pad vdd_pin 0.5" in text
+    assert "lpackage rail_wire rail_die 1n" in text
+    assert "skimrail" not in text.split("\n", 1)[1]
+    assert not any(line.startswith(("xdut", "+ code0", "xclock_load", "xreceiver_q")) for line in text.splitlines())
+    assert "xbuffer_code0" in text
+    assert "xbuffer_code0" not in environment(drop=("xbuffer_code",))
+
+
+def test_sense_deck_holds_cp_low_and_loads_every_lane():
+    deck = sense_deck("header.spice", "cells.spice")
+    assert "delay_line" not in deck
+    assert "vline line_src 0 dc 0" in deck
+    for lane in range(7):
+        assert f"xlane{lane} ds{lane} cp q{lane} vdd 0 lane_dff" in deck
