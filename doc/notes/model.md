@@ -44,17 +44,23 @@ The `model` bench of `signoff/skimrail.toml` compares the model with a transisto
 extracted sense array. The lane bench calibrates, brackets each lane from the model's threshold and bisects
 it to 0.5 mV. Figures from `signoff sim signoff/skimrail.toml model --corner CORNER`.
 
-| Corner | Model code | Lane bench code | Worst model error | Lane samples |
-|---|---|---|---|---|
-| tt | 64 | 65 | 0.53 mV | 28 |
-| ss_cold | 16 | 17 | 3.48 mV (lane 6) | 40 |
-| ff_hot | 111 | 111 | 4.79 mV (lane 6) | 36 |
+| Corner | Model code | Lane bench code | Worst model error | Lane samples | CPU time |
+|---|---|---|---|---|---|
+| tt | 64 | 65 | 0.53 mV | 28 | 135 s |
+| ss_cold | 16 | 17 | 3.48 mV (lane 5) | 40 | 171 s |
+| ff_hot | 111 | 111 | 4.79 mV (lane 6) | 36 | 130 s |
+
+The CPU time is of one core while other simulations shared the machine, and splits into about 37 s for the
+55 block runs, 21 s for the noise estimate and the rest for the lane bench (about 2.7 s a sample).
 
 At tt the model's thresholds are 1629.3, 1668.5, 1704.8, 1736.1, 1775.0, 1817.8 and 1859.7 mV, and the lane
-bench's 1629.6, 1668.4, 1704.7, 1735.8, 1774.7, 1817.2 and 1859.1 mV. The model calibrates one code lower than
+bench's 1629.2, 1668.0, 1704.8, 1735.8, 1774.6, 1817.3 and 1859.1 mV. The model calibrates one code lower than
 the transistors at tt and ss_cold. The error common to all lanes that moves the code is taken out by the
-calibration, so the thresholds still agree. At ss_cold and ff_hot the error grows towards lane 6 (model high at
-ss_cold, low at ff_hot).
+calibration, so the thresholds still agree. At ss_cold the model is high by 0.3 mV (lane 1) to 3.5 mV
+(lane 5), with the error growing towards the upper lanes, and at ff_hot low by 1.1 mV (lane 1) to 4.8 mV
+(lane 6), most on lanes 0, 4 and 6. The cause of these lane-to-lane errors has not been isolated. The
+flip-flop's level and setup fit its three ramps least well at ss_cold (5.3 mV of spread in the level against
+1.4 mV at tt and 1.7 mV at ff_hot).
 
 ## Code noise
 
