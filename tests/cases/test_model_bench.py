@@ -60,7 +60,9 @@ def test_worst_error_needs_seven_lanes():
 
 
 def test_missing_noise_estimate_fails(monkeypatch, tmp_path):
+    import model
     monkeypatch.setitem(sys.modules, "model.noise", None)
+    monkeypatch.delattr(model, "noise", raising=False)
     with pytest.raises(model_bench.ModelError):
         model_bench.timing_noise("header", "netlist", tmp_path, 64, 1.8)
 
