@@ -184,3 +184,30 @@ over the transient slew.
 Lanes timed by their `din` crossing gave bent slopes where the `cp` kick coincides (lane 4 read 4.1 ps/mV
 against 8 to 13). The slopes now time `ds` crossing a fixed level, and the flip-flop figure skips lanes that
 decide within 100 ps of `cp`.
+
+## Model: Delay line not additive per bit
+
+The first delay table added one step a bit to T(0), and showed no backward step, while all 128 codes of the
+line step back by 0.17 LSB at code 96 at tt. A starved stage hands a slow edge to the next stage's switch,
+and that stage loses less time to the slow turn-on when it is starved too, so bits 5 and 6 together fall
+36 ps (1.1 LSB) short of the sum of their steps and bits 4 and 5 fall 9 ps short. The model's table now takes
+one more run for each adjacent pair of bits, and matches all 128 codes within 0.8 ps.
+
+## Model: Decision level of the flip-flop
+
+The flip-flop's input inverter switches at 0.58 V at tt, but on a lane's ramp the flip-flop decides about
+1.6 ns later with `ds` near 0.90 V, and that level moves with the slope (0.87 V at 0.13 V/ns to 0.94 V at
+0.26 V/ns). Taking the DC switching point put every lane's threshold off by the same tens of millivolts. The
+model now fits a decision level and a setup time to ramps of three slopes (0.80 V and 0.50 ns at tt).
+
+## Model: Interpolation of the sense delay
+
+The sense delay follows a power law of the rail. Straight lines between points 80 mV apart were off by about
+1 % of the delay, about 4 mV of threshold, and a natural spline was off by 0.7 mV in its end intervals. The
+model interpolates the logarithm of the delay with a cubic through the four nearest points, within 0.11 mV.
+
+## Datasheet: Block power against the pins
+
+The block runs' shares of power add up to 9.5 uW at tt, against 8.1 uW at the system bench's `vdd` pin,
+because each block run drives stand-in loads. The power plot labels those bars as shares from their own runs,
+and only the system bench's pin figures are given as the macro's power.
