@@ -189,7 +189,7 @@ which is why the lane benches now calibrate with the rail at 1.60 V (schematic a
 
 | Run | Corner | Result |
 |---|---|---|
-| `make delay-line-codes` | tt | T(0) 3.60 ns, T(64) 5.65 ns, T(127) 7.64 ns, LSB 0.563 % of T(64), steps from -0.20 to 1.36 LSB |
+| `make delay-line-codes` | tt | T(0) 3.60 ns, T(64) 5.65 ns, T(127) 7.64 ns, LSB 0.563 % of T(64), steps from -0.17 (code 96) to 1.38 LSB (code 36) |
 | `make delay-line-codes` | ss_cold | T(0) 6.11 ns, T(64) 9.49 ns, T(127) 12.78 ns, LSB 0.553 %, steps from -0.33 to 1.15 LSB |
 | `make delay-line-codes` | ff_hot | T(0) 2.29 ns, T(64) 3.58 ns, T(127) 4.82 ns, LSB 0.557 %, steps from 0.63 to 2.51 LSB |
 | `make delay-line-typ` | tt | launch to `p` 0.260 ns, `p` fall 293 ps, P and CP drivers 3.98 uW, into a plain 1.1 pF stand-in for the sense gates, which the gates of the extracted array fall faster than (158 ps, design notes) |

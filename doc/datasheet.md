@@ -229,7 +229,7 @@ slope, and the widest lane is lane 0 at every corner.
 | `launch` to `cp`, T(64) | none | 5.65 ns | 9.49 ns | 3.58 ns | B |
 | `launch` to `cp`, T(127) | none | 7.64 ns | 12.78 ns | 4.82 ns | B |
 | mean delay step, share of T(64) | none | 0.563 % | 0.553 % | 0.557 % | B |
-| smallest delay step | none | -0.20 LSB | -0.33 LSB | 0.63 LSB | B |
+| smallest delay step | none | -0.17 LSB | -0.33 LSB | 0.63 LSB | B |
 | lane flip-flop clock to `q` | none | 268 ps | | | B |
 
 The delay line must have no step below -1 LSB, or the search can stop on the wrong side of a step. Its

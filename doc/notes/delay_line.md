@@ -31,8 +31,8 @@ with the kit's corner models.
 | T(64) | 5.65 ns | 9.49 ns | 3.58 ns |
 | T(127) | 7.64 ns | 12.78 ns | 4.82 ns |
 | mean LSB, % of T(64) | 0.563 | 0.553 | 0.557 |
-| smallest step | −0.20 LSB (code 96) | −0.33 LSB (code 96) | 0.63 LSB |
-| largest step | 1.36 LSB | 1.15 LSB | 2.51 LSB (code 32) |
+| smallest step | −0.17 LSB (code 96) | −0.33 LSB (code 96) | 0.63 LSB |
+| largest step | 1.38 LSB | 1.15 LSB | 2.51 LSB (code 32) |
 | no step below −1 LSB | yes | yes | yes |
 
 | Figure at tt | Value |
