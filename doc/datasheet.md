@@ -185,7 +185,8 @@ at tt only.
 | F | `signoff sim signoff/skimrail.toml flow --corner tt` | routed logic layout |
 | A | `signoff run signoff/sense_array.toml` of the sign-off run | drawn sense array |
 | E | `make area-estimate` | schematic, estimate |
-| D | `make model-drift` | model |
+| D | `make model-drift` (tt, code 64 held; `vdd` 1.71, 1.80 and 1.89 V; 0, 27 and 100 C) | model, with two lane bench points on transistors |
+| P | `signoff sim signoff/skimrail.toml model --corner CORNER` | model, against a lane bench of its own on the extracted array |
 
 ### Thresholds and reading
 
@@ -206,15 +207,23 @@ at tt only.
 | least spacing of adjacent lanes (20 seeds) | at least 15 mV | 28.0 mV | | | M |
 | read error, rail stepped through 1.60, 1.68, 1.76, 1.84, 1.90 V | at most 1 lane | 0 | 0 | 0 | S |
 | lanes read at those five levels | none | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | S |
-| threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 1.03 mV | 0.75 mV | 1.42 mV | N |
-| lane threshold drift with `vdd`, calibrated code held (model) | none | `make model-drift` | | | D |
-| lane threshold drift with temperature, calibrated code held (model) | none | `make model-drift` | | | D |
+| threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 0.98 mV | 0.72 mV | 1.42 mV | P |
+| lane threshold drift with `vdd`, code 64 held, lanes 0 to 6 (model) | none | 0.76, 0.81, 0.85, 0.89, 0.94, 0.99, 1.04 mV per mV | | | D |
+| lane threshold drift with temperature, code 64 held, lanes 0 to 6 (model) | none | -0.19, -0.11, -0.02, 0.05, 0.14, 0.24, 0.33 mV per C | | | D |
 
 The thresholds bench calibrates with the rail held at 1.60 V, so that a reference path that is open or on the
 wrong lane moves the middle lane. The system bench, whose rail sits at 1.80 V during calibration, ends two or
-three codes lower. The specification states the transition width from the model. Its figure here comes from
-the `.noise` estimate of the sense edges, the delay line and the flip-flop, divided by each lane's threshold
-slope, and the widest lane is lane 0 at every corner.
+three codes lower. The transition width comes from the model, which divides the `.noise` estimate of the
+timing noise of the sense edges, the delay line and the flip-flop (run N gives 1.6 ps to 2.0 ps, 3.1 ps and
+1.4 ps at tt) by each lane's threshold slope at its own threshold. The widest lane is lane 6 in the model bench. Run N takes
+every lane's slope at 1.74 V instead, where lane 0 is widest (1.03 mV at tt).
+
+Calibration holds the thresholds only at the clean supply and temperature at which it ran. With the code held,
+the model moves lane 3 by 0.89 mV for every millivolt of `vdd`, because the delay line runs from `vdd` while
+the lanes run from the rail, and by 0.05 mV per C. A lane bench run on transistors at `vdd` = 1.89 V with code
+64 held put lane 3 at 1820.8 mV against the model's 1817.0 mV, and one at 100 C at 1740.2 mV against 1738.9 mV
+(`make model-drift`). A system that moves `vdd` after calibration must request a recalibration, which takes
+at most 100 cycles.
 
 ### Calibration and timing
 
@@ -277,6 +286,22 @@ which `make model-codes` writes.
 `make datasheet-transfer-plot` draws the lanes read against the die-side rail in 1 mV steps at the calibrated
 code, from `build/model/transfer_tt.txt`, which `make model-transfer` writes. The dashed curve steps at the
 nominal thresholds.
+
+### Model against transistors
+
+The model solves each lane's threshold as the rail at which its `ds` node reaches the flip-flop's decision
+level a setup time before `cp`, from three block characterisations at the same corner (the launch path at code
+0, each bit and each adjacent pair of bits; each lane's sense delay against the rail on the extracted array;
+the flip-flop's decision level and setup), after running the sequencer's search on its own delay table. The
+model bench compares it with a lane bench run of its own on the extracted array.
+
+| Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| worst lane, model against transistors | at most 10 mV at tt | 0.53 mV | 3.48 mV | 4.79 mV | P |
+| calibrated code, model and transistors | none | 64 and 65 | 16 and 17 | 111 and 111 | P |
+| flip-flop decision level and setup (model) | none | 0.800 V, 498 ps | 0.808 V, 593 ps | 0.769 V, 463 ps | P |
+| smallest delay step, model's table | at least -1 LSB (the project's own row) | -0.13 LSB | -0.37 LSB | 0.69 LSB | P |
+| largest delay step, model's table | at most 3 LSB (the project's own row) | 1.46 LSB | 1.27 LSB | 2.69 LSB | P |
 
 ### Logic
 
