@@ -48,7 +48,9 @@ sign-off figures come from `signoff run` on both configurations inside `.ci/run`
 | lane offsets from lane 3, array alone (array_offsets in `signoff/sense_array.toml`, extracted) | at most 40 mV | 11.41 mV | 14.92 mV | 19.84 mV |
 | `vref` pin current between samples (reference_load, the project's own row) | at most 150 nA | 1.40 nA | 0.21 nA | 107.6 nA |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
-| model against transistors | at most 10 mV | not built | | |
+| worst lane, model against transistors (model, extracted) | at most 10 mV at tt | 0.53 mV | not judged (3.48 mV) | not judged (4.79 mV) |
+| transition width, widest lane, stretch (model, estimate from `.noise`) | below 5 mV | 0.98 mV | 0.72 mV | 1.42 mV |
+| smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.13 and 1.46 LSB | -0.37 and 1.27 LSB | 0.69 and 2.69 LSB |
 | logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.09 ns, 0.103 ns | | |
 
 The lane thresholds at tt are 1629.5, 1668.3, 1704.8, 1736.1, 1774.8, 1817.3 and 1858.9 mV for lanes 0 to 6.
@@ -142,6 +144,32 @@ run's lane thresholds (code 101) predict, with at least 12.3 mV between each lev
 The thresholds bench calibrates at 102 when its rail is held at 1.80 V as in the system bench, so one code of
 the two comes from the calibration rail and one from the benches. One code is about 2.2 mV of lane 3 threshold
 at ff_hot, so the system bench reads at most about 4.4 mV low against the lane bench.
+
+### Model
+
+`model/` predicts each lane's threshold as the rail at which its `ds` node reaches the flip-flop's decision
+level a setup time before `cp` arrives (`doc/notes/model.md`). Its parameters come from block runs at the same
+corner through the sign-off netlists: the launch path at code 0, at each bit and at each adjacent pair of bits,
+each lane's sense delay against the rail on the extracted array, and the flip-flop's decision level and setup
+fitted to ramps of three slopes. It runs the sequencer's search on its own delay table with the rail at 1.60 V,
+then solves the thresholds. The `model` bench compares it with a lane bench of its own on the extracted array,
+bracketed from the model's thresholds and bisected to 0.5 mV. `signoff sim signoff/skimrail.toml model
+--corner CORNER` gave the figures in the table above, with model codes 64, 16 and 111 against the lane
+bench's 65, 17 and 111. At tt the model put the lanes at 1629.3, 1668.5, 1704.8, 1736.1, 1775.0, 1817.8 and
+1859.7 mV, and the lane bench at 1629.2, 1668.0, 1704.8, 1735.8, 1774.6, 1817.3 and 1859.1 mV.
+
+The model's delay table also gives the line's steps at every corner, which two rows of the project's own hold
+to the rule that the line was designed to. The planted fault `delay_leg_weight.patch` leaves one of bit 4's
+switched legs out, and on a copy at tt the model bench gave a smallest step of -2.03 LSB (code 112) and a
+largest of 4.24 LSB, so both rows fail, while the calibrated thresholds moved by only about 4 mV.
+
+The model's records at tt (`make model-records`) are model figures. The transfer curve steps at the model's
+thresholds above, lane 3 moves from 2000 mV at code 0 to 1613 mV at code 127, and with code 64 held the
+thresholds drift by 0.76 (lane 0) to 1.04 (lane 6) mV per mV of `vdd` and by -0.19 to 0.33 mV per C. Two lane
+bench points check the drift on transistors: lane 3 at `vdd` = 1.89 V read 1820.8 mV against the model's
+1817.0 mV, and at 100 C 1740.2 mV against 1738.9 mV. The thresholds therefore hold only at the supply at which
+the circuit calibrated, and a system that moves `vdd` must request a recalibration. The datasheet
+(`doc/datasheet.md`) collects these figures with the plots.
 
 ### Logic and its flow
 
@@ -306,6 +334,8 @@ under `PDK_ROOT`, which come with the machine.
 | `crossings` | the `crossings` bench outside sign-off |
 | `logic-bench`, `cosim-smoke` | the logic's Icarus benches, and the logic top alone in ngspice through d_cosim |
 | `code-noise` | the code-noise estimate from `.noise` at `NOISE_CORNER` (tt by default) |
+| `model-records` (`model-transfer`, `model-codes`, `model-drift`) | the model's transfer curve in 1 mV steps, thresholds at every code, and drift with `vdd` and temperature at tt, from the cells of the last `signoff sim signoff/skimrail.toml model --corner tt` |
+| `datasheet-plots`, `area-estimate` | the datasheet's plots (matplotlib in `build/venv`), and the estimated area of the schematic blocks |
 
 Each block target takes `BLOCK_CORNER` (a locked corner or a crossing of `scripts/corner_header.py`).
 
@@ -317,10 +347,10 @@ Each block target takes `BLOCK_CORNER` (a locked corner or a crossing of `script
 | `layout/` | the Magic script of the sense array |
 | `rtl/` | the logic top, the sequencer, the count, droop and minimum blocks, the d_cosim wrapper and the Icarus testbenches |
 | `flow/` | the OpenROAD flow script of the logic, its configuration, constraints and report parser |
-| `model/` | the code-noise estimate |
+| `model/` | the lane threshold model, its block characterisations and the code-noise estimate |
 | `benches/` | the system deck, the lane, array and reference benches, their measurements and the block decks |
-| `scripts/` | the schematic generator, corner headers, the sigma and crossing runners, the layout picture |
+| `scripts/` | the schematic generator, corner headers, the sigma, crossing, noise and model record runners, the area estimate and the pictures |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/cases/` | tests of the measurement code |
 | `tests/faults/` | planted faults, applied by `signoff` to a copy of the project |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | the datasheet and its plots, design review table, design notes, block notes and the layout picture |
