@@ -139,3 +139,14 @@ made by reading every cell, bench and measurement and by simulating a sense even
        in the README. Every crossing calibrates (codes 28 to 87), passes the lane 3 check and reads the five
        levels within one lane, so no block needed mending. Four crossings read one lane short at one level,
        which the row allows. The two supply crossings stay in every sign-off run as the ``crossings`` bench.
+   * - R15
+     - After calibration the thresholds follow the clean supply, because the delay line runs from ``vdd`` and
+       the lanes from the rail. With code 64 held at tt, lane 3 moves by 0.89 mV for every millivolt of
+       ``vdd``, so a 17 mV move of the supply after calibration takes the middle lane past its 15 mV limit.
+     - medium
+     - No change to the circuit. The logic's recalibration request reruns the search without a reset in at
+       most 100 cycles, and the datasheet asks a system that moves ``vdd`` to request one. A delay line that
+       tracks the rail would need a new review first.
+     - ``make model-drift`` (model, tt) with two lane bench points on transistors: lane 3 at ``vdd`` = 1.89 V
+       read 1820.8 mV against the model's 1817.0 mV. Recalibration without reset is checked by the logic
+       bench. Open as a condition of use.
