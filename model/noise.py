@@ -14,6 +14,8 @@ import pathlib
 import re
 import subprocess
 
+from model.thresholds import ModelError, interpolate
+
 LANES = 7
 STAGES = ("base", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5", "bit6")
 
@@ -200,14 +202,10 @@ def edge_crossing(times, values, vdd, rising, after=0.0):
 
 
 def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise NoiseError(f"{time} s lies outside the run ({times[0]} to {times[-1]} s)")
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            span = times[index] - times[index - 1]
-            share = 0.0 if span == 0 else (time - times[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    try:
+        return interpolate(times, values, time)
+    except ModelError as error:
+        raise NoiseError(str(error)) from error
 
 
 def slope_at(times, values, time, half=RAMP_SPAN_S):
