@@ -30,9 +30,9 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
 The sense array is drawn and every threshold, mismatch and system figure below simulates its extracted netlist
 (capacitance only), with the flip-flops, delay line, clock buffers and reference decoupling as schematics. The
 sign-off figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main,
-2026-12-24, whose verdicts were SIGNOFF PASS for `signoff/sense_array.toml` and SIGNOFF OPEN for
-`signoff/skimrail.toml`, with only the rows of `signoff/pending` open. The sign-off table calls these rows
-"met on the schematic" because the blocks other than the array stay schematic.
+2026-12-24, whose verdicts were SIGNOFF PASS for both `signoff/sense_array.toml` and `signoff/skimrail.toml`.
+The sign-off table calls these rows "met on the schematic" because the blocks other than the array stay
+schematic. The model, logic and flow figures below come from the same run.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -153,8 +153,8 @@ corner through the sign-off netlists: the launch path at code 0, at each bit and
 each lane's sense delay against the rail on the extracted array, and the flip-flop's decision level and setup
 fitted to ramps of three slopes. It runs the sequencer's search on its own delay table with the rail at 1.60 V,
 then solves the thresholds. The `model` bench compares it with a lane bench of its own on the extracted array,
-bracketed from the model's thresholds and bisected to 0.5 mV. `signoff sim signoff/skimrail.toml model
---corner CORNER` gave the figures in the table above, with model codes 64, 16 and 111 against the lane
+bracketed from the model's thresholds and bisected to 0.5 mV. The sign-off run gave the figures in the table
+above, with model codes 64, 16 and 111 against the lane
 bench's 65, 17 and 111. At tt the model put the lanes at 1629.3, 1668.5, 1704.8, 1736.1, 1775.0, 1817.8 and
 1859.7 mV, and the lane bench at 1629.2, 1668.0, 1704.8, 1735.8, 1774.6, 1817.3 and 1859.1 mV.
 
@@ -186,6 +186,7 @@ with a 5% derate, early and late. The platform has one extraction rules file, so
 parasitics. `signoff sim signoff/skimrail.toml flow --corner tt` gave no router violation, a worst setup slack
 of 3.09 ns (the `launch` output, held to 5 ns after the clock) and a worst hold slack of 0.103 ns (reset
 removal into `cal_done` at the fast library), with 332 cells on a core of 5237.5 um2, in 83 s on two threads.
+The sign-off run gave the same figures.
 
 ### Code noise
 
@@ -202,12 +203,13 @@ build/extracted/sense_array.spice`), against the specification's stretch aim of 
 Each fault is a patch that `signoff` applies to a copy of the project, and each was caught in the sign-off
 run.
 
-| Patch | Slip | Caught by |
-|---|---|---|
-| `launch_every_ninth.patch` | the sequencer launches every ninth clock | sequencer_bench (logic) |
-| `monitor_driver_tied_off.patch` | the monitor header's gate driver tied to `vdd`, so lane 3 stays on the rail while it calibrates | middle_lane_error (thresholds) |
-| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble (thresholds, extracted) |
-| `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) |
+| Patch | Slip | Caught by | Figure in the sign-off run |
+|---|---|---|---|
+| `launch_every_ninth.patch` | the sequencer launches every ninth clock | sequencer_bench (logic) | 44419 failed checks |
+| `monitor_driver_tied_off.patch` | the monitor header's gate driver tied to `vdd`, so lane 3 stays on the rail while it calibrates | middle_lane_error (thresholds) | 42.3 mV to 70.8 mV |
+| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble (thresholds, extracted) | 2 to 3 codes |
+| `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) | no match |
+| `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.03 LSB at tt |
 
 On a copy with the monitor driver fault, the thresholds bench gave middle lane errors of 69.2 mV at tt, 68.0
 mV at ss_cold and 59.5 mV at ff_hot, and 2.97 mV at tt when it calibrated with the rail at the reference,
@@ -230,24 +232,30 @@ so the search cannot stop on the wrong side of a step. The steps at tt and ss_co
 
 ### Sign-off time
 
-The whole `.ci/run` took 21 min 36 s on 8 cores (103 min of CPU), planted faults included, and 24 min 0 s in a second run on the final netlists and benches, which gave the same figures to the last digit. Each ngspice run
-uses one thread, and the times below are wall times of one run while the others ran beside it.
+The whole `.ci/run` took 28 min 37 s on 8 cores, planted faults included, of which the rows of
+`signoff/skimrail.toml` took 20 min 1 s and its four planted faults 7 min 32 s. Each ngspice run uses one
+thread, and the times below are wall times of one run while the others ran beside it.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| thresholds | 3 corners | 172 s to 189 s |
-| mismatch | 20 seeds at tt | 137 s to 153 s |
-| system | 3 corners | 412 s to 438 s |
-| crossings | 1, two thresholds runs side by side | 199 s |
-| reference_load | 3 corners | 10 s |
+| thresholds | 3 corners | 237 s to 266 s |
+| mismatch | 20 seeds at tt | 193 s to 225 s |
+| system | 3 corners | 574 s to 604 s |
+| model | 3 corners | 203 s to 242 s |
+| crossings | 1, two thresholds runs side by side | 267 s |
+| flow | 1, two threads | 120 s |
+| reference_load | 3 corners | 14 s to 19 s |
 | array_offsets (`signoff/sense_array.toml`) | 3 corners | 42 s for all three |
-| planted faults of `signoff/skimrail.toml` | 3, six thresholds runs and the logic bench | 369 s in all |
-| logic | 1 | under 1 s |
+| planted faults of `signoff/skimrail.toml` | 4 | 452 s in all |
+| logic | 1 | about 1 s |
 
-The thresholds, mismatch and system runs exceed their planned CPU budgets of 120 s, 75 s and 300 s a run when
-the machine is full, because eight simulations share the cores' caches and memory bandwidth, and the system
-deck's gear integration costs about 25 % over the trapezoidal rule. The budgets are planning figures and gate
-nothing, and the whole run stays inside the specification's aim of 30 minutes.
+The thresholds, mismatch, system and model runs exceed their planned CPU budgets of 120 s, 75 s, 300 s and
+120 s a run when the machine is full, because eight simulations share the cores' caches and memory bandwidth,
+and the system deck's gear integration costs about 25 % over the trapezoidal rule. The model bench's own CPU
+time was 183 s, 222 s and 203 s at tt, ss_cold and ff_hot, of which its lane bench took 104 s to 147 s. The
+budgets are planning figures and gate nothing. The system runs start only after the thresholds and mismatch
+runs have taken the cores, so they set the end of the run, which stays inside the specification's limit of
+30 minutes but above its aim of 20.
 
 ## Ports
 

@@ -170,8 +170,9 @@ override above the calibrated code such a search ends at 0 and sets `cal_fail`.
 Every figure in the tables below names one of these runs at the corner of its column. The runs marked
 extracted simulate the drawn sense array from its extracted netlist (capacitance only) with the flip-flops,
 delay line, clock buffers and reference decoupling as schematics. The sign-off run is `.ci/run` on main of
-2026-12-24, which ran `signoff run` on both configurations. A cell left empty holds a figure that is given
-at tt only.
+2026-12-24, which ran `signoff run` on both configurations and ended SIGNOFF PASS on both. The runs T, S, R,
+P, L and F are the benches of that run too, and it gave the same figures. A cell left empty holds a figure that
+is given at tt only.
 
 | Run | Command | From |
 |---|---|---|
