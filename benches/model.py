@@ -60,7 +60,10 @@ def timing_noise(header, netlist, folder, code, vdd):
         from model import noise
     except ImportError as error:
         raise ModelError(f"no noise estimate: {error}") from error
-    return noise.timing_noise(header, netlist, str(folder), code, NOISE_RAIL, vdd)
+    try:
+        return noise.timing_noise(header, netlist, str(folder), code, NOISE_RAIL, vdd)
+    except noise.NoiseError as error:
+        raise ModelError(f"noise estimate failed: {error}") from error
 
 
 def cpu_seconds():

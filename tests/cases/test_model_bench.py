@@ -77,3 +77,8 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr()
     assert "threshold_error_mv" not in printed.out
     assert "absent.spice" in printed.err
+
+
+def test_failed_noise_estimate_fails(tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.timing_noise(str(tmp_path / "absent_header"), str(tmp_path / "absent_netlist"), tmp_path, 64, 1.8)
