@@ -90,6 +90,11 @@ class LaneBench:
             return bits[MIDDLE] == 1
         return measure.search_code(lane3_reads_one)
 
+    def threshold_near(self, lane, code, guess, step, resolution):
+        """Bracket one lane from a guess in doubling steps, then bisect the bracket to the resolution."""
+        low, high = measure.bracket_from(lambda rail: self.sample(rail, code)[0][lane] == 1, guess, step)
+        return self.threshold(lane, low, high, code, measure.bisections(low, high, resolution))
+
     def threshold(self, lane, low, high, code, steps=BISECTIONS):
         """Bisect one lane between a rail that reads 0 and one that reads 1."""
         def reads_one(rail):

@@ -48,9 +48,7 @@ def transistor_thresholds(bench, predictions):
     found = {}
     for lane in ORDER:
         offset = sum(found[done] - predictions[done] for done in found) / len(found) if found else 0.0
-        low, high = measure.bracket_from(lambda rail, lane=lane: bench.sample(rail, code)[0][lane] == 1,
-                                         predictions[lane] + offset, BRACKET_V)
-        found[lane] = bench.threshold(lane, low, high, code, measure.bisections(low, high, RESOLUTION_V))
+        found[lane] = bench.threshold_near(lane, code, predictions[lane] + offset, BRACKET_V, RESOLUTION_V)
     return code, [found[lane] for lane in range(LANES)]
 
 

@@ -2,7 +2,7 @@
 import pathlib
 import sys
 
-from model.thresholds import DelayTable, FlipFlop, LaneParameters, ModelError, SenseCurve
+from model.thresholds import BITS, LANES, MIDDLE, DelayTable, FlipFlop, LaneParameters, ModelError, SenseCurve
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from lanes import CALIBRATION_RAIL, LAUNCH_NS  # noqa: E402
 from ngshared import NgSpice, SimulationError  # noqa: E402
-
-LANES = 7
-MIDDLE = 3
-BITS = 7
 
 # the lane bench's integration settings, so that both count time alike
 STEP = "20p"

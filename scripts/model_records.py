@@ -123,8 +123,7 @@ def transistor_check(cells, corner, folder, code, lane, guess):
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells.resolve()),
                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_VREF="1.74")
     bench = LaneBench(folder)
-    low, high = measure.bracket_from(lambda rail: bench.sample(rail, code)[0][lane] == 1, guess, CHECK_BRACKET_V)
-    return bench.threshold(lane, low, high, code, measure.bisections(low, high, CHECK_RESOLUTION_V))
+    return bench.threshold_near(lane, code, guess, CHECK_BRACKET_V, CHECK_RESOLUTION_V)
 
 
 def run_drift(args):

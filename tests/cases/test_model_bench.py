@@ -82,3 +82,28 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
 def test_failed_noise_estimate_fails(tmp_path):
     with pytest.raises(model_bench.ModelError):
         model_bench.timing_noise(str(tmp_path / "absent_header"), str(tmp_path / "absent_netlist"), tmp_path, 64, 1.8)
+
+
+class FakeLanes(model_bench.LaneBench):
+    """Lane 2 flips at a known rail; the die-side rail sits 3 mV below the stimulus."""
+
+    def __init__(self, flip):
+        self.flip = flip
+        self.samples = 0
+
+    def sample(self, rail, code, cal=False):
+        self.samples += 1
+        die_rail = rail - 0.003
+        return [int(die_rail > self.flip)] * 7, die_rail
+
+
+@pytest.mark.parametrize("guess", [1.690, 1.722])
+def test_threshold_near_finds_a_known_flip_from_either_side(guess):
+    bench = FakeLanes(1.7043)
+    found = bench.threshold_near(2, 64, guess, 0.001, 0.0005)
+    assert abs(found - 1.7043) <= 0.0005
+
+
+def test_threshold_near_fails_without_a_flip():
+    with pytest.raises(measure.MeasureError):
+        FakeLanes(2.5).threshold_near(2, 64, 1.70, 0.001, 0.0005)
