@@ -140,18 +140,38 @@ def widen(bench, lane, low, high, code, step=0.1):
     return low, high
 
 
+def mismatch_threshold(bench, lane, code):
+    """Bisect a lane about its nominal threshold.
+
+    The bracket's ends are sampled only when every bisection step read alike, because a step that read 0
+    and one that read 1 already bracket the flip. The result is the one that checking the ends first gives,
+    at two samples fewer a lane."""
+    nominal = measure.NOMINAL_V[lane]
+    low, high = nominal - MISMATCH_BRACKET, nominal + MISMATCH_BRACKET
+    seen = set()
+
+    def reads_one(rail):
+        bits, die_rail = bench.sample(rail, code)
+        seen.add(bits[lane])
+        return bits[lane] == 1, die_rail
+
+    found = measure.bisect_threshold(reads_one, low, high, MISMATCH_BISECTIONS)
+    if seen == {0, 1}:
+        return found
+    if seen == {1}:
+        if bench.sample(low, code)[0][lane] == 0:
+            return found
+        low, high = None, low
+    else:
+        if bench.sample(high, code)[0][lane] == 1:
+            return found
+        low, high = high, None
+    low, high = widen(bench, lane, low, high, code, step=2 * MISMATCH_BRACKET)
+    return bench.threshold(lane, low, high, code, MISMATCH_BISECTIONS)
+
+
 def run_mismatch(bench, code):
-    thresholds = []
-    for lane in range(LANES):
-        nominal = measure.NOMINAL_V[lane]
-        low, high = nominal - MISMATCH_BRACKET, nominal + MISMATCH_BRACKET
-        if bench.sample(low, code)[0][lane] == 1:
-            low, high = None, low
-        elif bench.sample(high, code)[0][lane] == 0:
-            low, high = high, None
-        low, high = widen(bench, lane, low, high, code, step=2 * MISMATCH_BRACKET)
-        thresholds.append(bench.threshold(lane, low, high, code, MISMATCH_BISECTIONS))
-    return thresholds
+    return [mismatch_threshold(bench, lane, code) for lane in range(LANES)]
 
 
 def main():
