@@ -233,8 +233,10 @@ so the search cannot stop on the wrong side of a step. The steps at tt and ss_co
 ### Sign-off time
 
 The whole `.ci/run` took 28 min 37 s on 8 cores, planted faults included, of which the rows of
-`signoff/skimrail.toml` took 20 min 1 s and its four planted faults 7 min 32 s. A second run on the final
-commit, with the same figures, took 24 min 16 s (17 min 42 s and 5 min 30 s). Each ngspice run uses one
+`signoff/skimrail.toml` took 20 min 1 s and its four planted faults 7 min 32 s. A second run took 24 min 16 s and a third 30 min 52 s, with
+the same figures. The mismatch bench then stopped sampling a bracket's ends where the bisection already
+brackets the flip (42 samples a seed instead of 56, same thresholds), and the run on the final commit took
+25 min 28 s. Each ngspice run uses one
 thread, and the times below are wall times of one run while the others ran beside it.
 
 | Bench | Runs | Time a run |

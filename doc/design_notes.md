@@ -211,3 +211,10 @@ model interpolates the logarithm of the delay with a cubic through the four near
 The block runs' shares of power add up to 9.5 uW at tt, against 8.1 uW at the system bench's `vdd` pin,
 because each block run drives stand-in loads. The power plot labels those bars as shares from their own runs,
 and only the system bench's pin figures are given as the macro's power.
+
+## Sign-off time over its limit
+
+A third whole `.ci/run` on unchanged benches took 30 min 52 s against 28 min 37 s and 24 min 16 s before,
+because the system runs start only once the thresholds and mismatch runs hold the cores. The mismatch bench
+now samples a bracket's ends only when every bisection step read alike, which gives the same thresholds at 42
+samples a seed instead of 56, and the next run took 25 min 28 s.
