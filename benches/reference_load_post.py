@@ -1,4 +1,5 @@
-"""Reference pin current between samples, from the blocks that the reference_load deck wrote."""
+"""Pin currents of the reference_load deck's operating points, with each supply present or missing."""
+import math
 import os
 import pathlib
 import sys
@@ -8,30 +9,30 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-RAILS_MV = list(range(1600, 1901, 50))
+RAILS_MV = [0, 1200, 1600, 1650, 1700, 1750, 1800, 1850, 1900]
+# the clean supply's range, besides the corner's own level and off
+SUPPLY_ENDS = (1.71, 1.89)
 CAL_STATES = (0, 1)
-# the second half of each run, so a settling start from the operating point is left out
-WINDOW = (50e-9, 100e-9)
-RAIL_TOLERANCE = 0.005
-COLUMNS = ["time", "i(vpin_vref)", "v(vmon)", "v(vref)", "v(cal)"]
+LEVEL_TOLERANCE = 0.005
+COLUMNS = ["i(vpin_vref)", "i(vpin_vmon)", "i(vpin_vdd)", "v(vdd)", "v(vmon)", "v(vref)", "v(cal)", "v(vio)"]
+PINS = {"vref": "i(vpin_vref)", "vmon": "i(vpin_vmon)", "vdd": "i(vpin_vdd)"}
 
 
-def read_blocks(path):
-    """wrdata with appendwrite and wr_vecnames: one header of names before each run's rows."""
+def read_points(path):
+    """wrdata with appendwrite and wr_vecnames after each op: a header of names, then one row."""
     if not path.is_file():
         raise MeasureError(f"missing {path}")
-    blocks = []
+    points = []
     names = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if fields[0].lower() == "time":
+        if any(field.lower() in COLUMNS for field in fields):
             names = [name.lower() for name in fields]
             missing = [name for name in COLUMNS if name not in names]
             if missing:
                 raise MeasureError(f"{path}:{number} has no column {missing[0]}")
-            blocks.append({name: [] for name in names})
             continue
         if names is None:
             raise MeasureError(f"{path}:{number}: data before a header")
@@ -41,64 +42,104 @@ def read_blocks(path):
             values = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
-        for name, value in zip(names, values):
-            blocks[-1][name].append(value)
-    if not blocks:
-        raise MeasureError(f"{path} holds no run")
-    return blocks
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        points.append(dict(zip(names, values)))
+        names = None
+    if not points:
+        raise MeasureError(f"{path} holds no operating point")
+    return points
 
 
-def idle_case(block, vdd):
-    """(cal, rail in mV, mean pin current, change of the mean between the window's halves) of one run."""
-    times = block["time"]
-    start, stop = WINDOW
-    middle = 0.5 * (start + stop)
-    cal = measure.logic_level(measure.average(times, block["v(cal)"], start, stop), vdd)
-    rail = measure.average(times, block["v(vmon)"], start, stop)
-    nearest = min(RAILS_MV, key=lambda level: abs(level * 1e-3 - rail))
-    if abs(nearest * 1e-3 - rail) > RAIL_TOLERANCE:
-        raise MeasureError(f"die-side rail {rail:.4f} V is no level of the bench")
-    current = measure.average(times, block["i(vpin_vref)"], start, stop)
-    drift = measure.average(times, block["i(vpin_vref)"], middle, stop) - \
-        measure.average(times, block["i(vpin_vref)"], start, middle)
-    return cal, nearest, current, drift
+def supplies(vdd):
+    """Clean supply levels of the deck: off, both ends of the range and the corner's own, in volts."""
+    levels = [0.0, *SUPPLY_ENDS]
+    if all(abs(vdd - level) > 1e-3 for level in SUPPLY_ENDS):
+        levels.append(vdd)
+    return sorted(levels)
 
 
-def figures(blocks, vdd):
+def nearest(value, levels, what):
+    level = min(levels, key=lambda candidate: abs(candidate - value))
+    if abs(level - value) > LEVEL_TOLERANCE:
+        raise MeasureError(f"{what} at {value:.4f} V is no level of the bench")
+    return level
+
+
+def classify(point, vdd, vref):
+    """(supply in V, rail in mV, reference present, cal) of one operating point, from its die-side levels."""
+    supply = nearest(point["v(vdd)"], supplies(vdd), "clean supply")
+    rail = nearest(point["v(vmon)"], [level * 1e-3 for level in RAILS_MV], "rail")
+    present = nearest(point["v(vref)"], [0.0, vref], "reference") > 0
+    cal = measure.logic_level(point["v(cal)"], point["v(vio)"])
+    return supply, round(rail * 1e3), present, cal
+
+
+def worst(cases, pin):
+    """The case whose pin current has the largest magnitude, and that current in amps."""
+    key = max(cases, key=lambda case: abs(cases[case][pin]))
+    return key, cases[key][pin]
+
+
+def figures(points, vdd, vref):
     cases = {}
-    drifts = []
-    for block in blocks:
-        cal, rail, current, drift = idle_case(block, vdd)
-        if (cal, rail) in cases:
-            raise MeasureError(f"cal {cal} at {rail} mV was run twice")
-        cases[(cal, rail)] = current
-        drifts.append(drift)
-    for cal in CAL_STATES:
+    for point in points:
+        case = classify(point, vdd, vref)
+        if case in cases:
+            raise MeasureError(f"supply {case[0]} V, rail {case[1]} mV, reference {'present' if case[2] else 'missing'}, "
+                               f"cal {case[3]} was run twice")
+        cases[case] = {pin: point[column] for pin, column in PINS.items()}
+    for supply in supplies(vdd):
         for rail in RAILS_MV:
-            if (cal, rail) not in cases:
-                raise MeasureError(f"no run with cal {cal} at {rail} mV")
+            for present in (True, False):
+                for cal in CAL_STATES:
+                    if (supply, rail, present, cal) not in cases:
+                        raise MeasureError(f"no run at supply {supply} V, rail {rail} mV, reference "
+                                           f"{'present' if present else 'missing'}, cal {cal}")
 
-    (cal, rail), worst = max(cases.items(), key=lambda item: abs(item[1]))
+    present = {case: value for case, value in cases.items() if case[0] > 0 and case[2]}
+    missing = {case: value for case, value in cases.items() if not case[2]}
+    supply_off = {case: value for case, value in cases.items() if case[0] == 0}
+
+    (supply, rail, _, cal), current = worst(present, "vref")
     result = {
-        "reference_current_na": abs(worst) * 1e9,
-        "reference_current_signed_na": worst * 1e9,
-        "worst_rail_mv": rail,
-        "worst_cal": cal,
-        "settling_na": max(abs(drift) for drift in drifts) * 1e9,
+        "reference_current_na": abs(current) * 1e9,
+        "reference_current_signed_na": current * 1e9,
+        "reference_worst_supply_v": supply,
+        "reference_worst_rail_mv": rail,
+        "reference_worst_cal": cal,
     }
     for state, name in ((0, "normal"), (1, "calibration")):
-        result[f"{name}_current_na"] = max(abs(cases[(state, level)]) for level in RAILS_MV) * 1e9
-    for (state, level), current in sorted(cases.items()):
-        result[f"current_cal{state}_{level}mv_na"] = current * 1e9
+        chosen = {case: value for case, value in present.items() if case[3] == state}
+        result[f"{name}_current_na"] = abs(worst(chosen, "vref")[1]) * 1e9
+
+    (supply, rail, _, cal), current = worst(missing, "vref")
+    result |= {
+        "missing_reference_current_na": abs(current) * 1e9,
+        "missing_reference_signed_na": current * 1e9,
+        "missing_worst_supply_v": supply,
+        "missing_worst_rail_mv": rail,
+        "missing_worst_cal": cal,
+    }
+
+    pins = {pin: abs(worst(supply_off, pin)[1]) * 1e9 for pin in PINS}
+    result["supply_off_current_na"] = max(pins.values())
+    for pin, value in pins.items():
+        result[f"supply_off_{pin}_na"] = value
+    result["cases"] = len(cases)
     return result
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        result = figures(read_blocks(folder / "reference_load.txt"), vdd)
-    except MeasureError as error:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+        result = figures(read_points(folder / "reference_load.txt"), vdd, vref)
+    except KeyError as error:
+        print(f"reference_load bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (MeasureError, ValueError) as error:
         print(f"reference_load bench: {error}", file=sys.stderr)
         return 1
     measure.print_figures(result)

@@ -1,4 +1,4 @@
-.subckt clock_buffers clk_pad clk launch p line cp cal mon_n ref_n vdd vss
+.subckt clock_buffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd vss
 
 * clock receiver
 * small first stage, so the 1 ns pad edges cost little crossover current
@@ -39,12 +39,38 @@ xcp_out_n cp line_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 cwire_cp cp vss 20f
 
 * header gate drivers
-* weak pull-downs turn each header on slowly and strong pull-ups turn it off fast, so lane 3 never
-* has both headers on and shorts vmon to vref
+* high level
+* The clean supply is switched onto the drivers' high level whenever it is present, and the higher of vmon
+* and vref takes over while it is missing, so that both headers stay off. A cross-coupled choice of all
+* three fails in use, because the three supplies sit within a threshold of each other and the choosing
+* devices then pass less than the leakage of the nodes that they feed.
+xselect_rail upper vref vmon upper sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselect_ref upper vmon vref upper sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsupply_missing_p supply_missing vdd upper upper sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupply_missing_n supply_missing vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselect_supply high supply_missing vdd high sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xselect_upper high vdd upper high sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* level shifter
+* cal and its complement from the clean supply pull one side down, the cross-coupled pmos pull the other
+* up to the high level; the falling side always leads, so the header going off switches first
 xcal_in_p cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcal_in_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmonitor_p mon_n cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmonitor_n mon_n cal_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreference_p ref_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreference_n ref_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_monitor_n monitor_on cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_reference_n reference_on cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_monitor_p monitor_on reference_on high high sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_reference_p reference_on monitor_on high high sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate drivers
+* NAND of the request and vdd on the high level: without vdd both gates go high and both headers are off.
+* Weak pull-downs turn each header on slowly and strong pull-ups turn it off fast, so lane 3 never has
+* both headers on and shorts vmon to vref. The vdd-gated pull-ups act only while vdd is missing.
+xmonitor_p mon_n monitor_on high high sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmonitor_off mon_n vdd high high sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmonitor_n mon_n monitor_on monitor_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmonitor_foot monitor_foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreference_p ref_n reference_on high high sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreference_off ref_n vdd high high sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreference_n ref_n reference_on reference_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreference_foot reference_foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends clock_buffers

@@ -3,7 +3,7 @@
 + code0 code1 code2 code3 code4 code5 code6 q0 q1 q2 q3 q4 q5 q6
 
 * launch path
-xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd vss clock_buffers
+xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd vss clock_buffers
 xline launch line code0 code1 code2 code3 code4 code5 code6 vdd vss delay_line
 
 * lanes

@@ -80,7 +80,7 @@ def launch_path_deck(header, netlist):
 {stimulus()}
 
 * launch path
-xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd 0 clock_buffers
+xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd 0 clock_buffers
 xline launch line {codes} vdd 0 delay_line
 
 * the sense array's gates on p, and seven flip-flop clocks on cp with their inputs held low
@@ -104,7 +104,7 @@ def sense_deck(header, netlist):
 {stimulus(codes=False)}
 
 * P driver and header gate drivers; the CP driver's input is held high by a kit inverter, so cp stays low
-xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd 0 clock_buffers
+xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd 0 clock_buffers
 vline line_src 0 dc 0
 xline_driver line_src 0 0 vdd vdd line sky130_fd_sc_hd__inv_1
 
@@ -137,7 +137,7 @@ vlaunch launch_src 0 pulse(0 {{vdd}} {LAUNCH_NS}n 100p 100p 100n 1u)
 xbuffer_launch launch_src 0 0 vio vio launch sky130_fd_sc_hd__buf_2
 vline line_src 0 pulse(0 {{vdd}} {PARKED_LINE_NS}n 100p 100p 100n 1u)
 xline_driver line_src 0 0 vdd vdd line sky130_fd_sc_hd__inv_1
-xbuffers 0 clk launch p line cp 0 mon_n ref_n vdd 0 clock_buffers
+xbuffers 0 clk launch p line cp 0 mon_n ref_n 0 0 vdd 0 clock_buffers
 
 * ramp: a sense inverter from its header pair into lane 3's units, its slope set by the lane supply
 vlane lane_source 0 dc 1.74

@@ -267,7 +267,7 @@ vclock clk_pad 0 dc 0
 {codes}
 
 * launch path, sense lanes and their flip-flops
-xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd 0 clock_buffers
+xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd 0 clock_buffers
 xline launch line code0 code1 code2 code3 code4 code5 code6 vdd 0 delay_line
 xarray vmon vref 0 p {ds} mon_n ref_n sense_array
 {lanes}

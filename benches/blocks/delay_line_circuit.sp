@@ -36,7 +36,7 @@ xclock_load3 clk 0 0 vio vio clock_load3 sky130_fd_sc_hd__clkinv_8
 xclock_load4 clk 0 0 vio vio clock_load4 sky130_fd_sc_hd__clkinv_8
 
 xline launch line code0 code1 code2 code3 code4 code5 code6 vdd_line 0 delay_line
-xbuffers clk_pad clk launch p line cp cal mon_n ref_n vdd_buffers 0 clock_buffers
+xbuffers clk_pad clk launch p line cp cal mon_n ref_n 0 0 vdd_buffers 0 clock_buffers
 
 * seven sense inverter gates with their wire on p
 cload_p p 0 1.1p
@@ -50,6 +50,6 @@ cflop4 cp 0 5f
 cflop5 cp 0 5f
 cflop6 cp 0 5f
 
-* gates of eight 5 um header fingers each
-cheader_monitor mon_n 0 85f
-cheader_reference ref_n 0 85f
+* gates of eight 5.5 um header fingers each
+cheader_monitor mon_n 0 94f
+cheader_reference ref_n 0 94f
