@@ -1,9 +1,10 @@
 .subckt header_pair vmon vref vs mon_n ref_n
-* hvt, because an off header can see the whole rail or reference across it, and the standard device leaks
-* about 2 uA there at fast silicon and 100 C. Eight 5.5 um fingers keep it near 90 ohm on, so the drop
-* stays a few mV at the lane current. Each side is one instance, drawn as one device with one mismatch draw.
-xmonitor vs mon_n vmon monitor_well sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=2.32 ps=13.9
-xreference vs ref_n vref reference_well sky130_fd_pr__pfet_01v8_hvt w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=2.32 ps=13.9
+* hvt, because an off header can see the whole rail or reference across it, where the standard device
+* leaks about 2 uA at fast silicon and 100 C. Eight 6 um fingers give the standard device's 80 ohm on, so
+* the drop stays a few mV at the lane current and the lane offsets are unchanged. Each side is one instance,
+* drawn as one device with one mismatch draw.
+xmonitor vs mon_n vmon monitor_well sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+xreference vs ref_n vref reference_well sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 
 * well switches
 * each header's n-well follows the higher of its two terminals, so no junction forward-biases whichever of

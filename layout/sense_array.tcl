@@ -3,9 +3,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # device sizes, as in cells/header_pair.spice and cells/sense_inverter.spice
-set header_finger_w 5
+set header_finger_w 6
 set header_fingers 8
 set header_l 0.15
+set switch_w 0.42
+set switch_l 1
 set sense_w 6.9
 set sense_l 2.76
 set reset_w 0.42
@@ -105,7 +107,8 @@ load sense_array -silent
 # of the plate at its left edge, because Magic counts the metal 4 over the plate as wire load to metal 3.
 set unit_cell [device sky130_fd_pr__cap_mim_m3_1 [list w $unit_side l $unit_side wmin 1.0 lmin 1.0 ccov +30]]
 set trim_cell [device sky130_fd_pr__cap_mim_m3_1 [list w $trim_side l $trim_side wmin 1.0 lmin 1.0 ccov +30]]
-set header_cell [device sky130_fd_pr__pfet_01v8 [list w $header_finger_w l $header_l nf $header_fingers guard 0]]
+set header_cell [device sky130_fd_pr__pfet_01v8_hvt [list w $header_finger_w l $header_l nf $header_fingers guard 0]]
+set switch_cell [device sky130_fd_pr__pfet_01v8_hvt [list w $switch_w l $switch_l nf 1 guard 0]]
 set sense_cell [device sky130_fd_pr__pfet_01v8 [list w $sense_w l $sense_l nf 1 guard 0]]
 set reset_cell [device sky130_fd_pr__nfet_01v8 [list w $reset_w l $reset_l nf 1 guard 0]]
 
@@ -342,12 +345,16 @@ for {set column -$half_columns} {$column <= $half_columns} {incr column} {
 # lanes
 # Lane i sits under column 4i - 12 (for seven lanes), so that its ds connector drops through the free slot
 # of that column between the buses. The monitor header is on the left, the reference header its mirror
-# image on the right, the sense device between them, all in the lane's own n-well.
+# image on the right, the sense device between them. Each header has an n-well of its own, switched to
+# the higher of its two terminals by a pair of small devices above it, and the sense device keeps its
+# well on vs.
 set strip_pitch [expr {$header_l + 0.33}]
-set header_x 5.3
+set header_x 6.3
+set outer_x [expr {$header_x + 2.5}]
 # the ds and vs tracks run just outside the sense device's contact columns
 set ds_x [expr {-($sense_l / 2.0 + 0.585)}]
 set vs_x [expr {-$ds_x}]
+set sense_well_x 2.5
 set bus_step 1.0
 set bus_names {vss p vmon vref mon_n ref_n}
 set port_index {vss 3 p 4 vmon 1 vref 2 mon_n 12 ref_n 13}
@@ -360,15 +367,23 @@ set sense_half [expr {$sense_w / 2.0}]
 set lane_half [expr {max($half_w, $sense_half)}]
 set lane_y [expr {[bus_y [lindex $bus_order end]] - 0.8 - 1.9 - $lane_half - 2.2}]
 
+# well switches, relative to their header's centre: x of the pair's devices, of their outer and inner
+# contacts, and height above the header of the devices and of the well tap
+set switch_x 1.2
+set switch_source [expr {$switch_x + 0.645}]
+set switch_drain [expr {$switch_x - 0.645}]
+set switch_y [expr {$half_w + 1.9}]
+set switch_tap_y [expr {$switch_y + 1.2}]
+
 for {set lane 0} {$lane < $lanes} {incr lane} {
     set x0 [expr {(4 * $lane - 2 * ($lanes - 1)) * $column_pitch + $connector_slot - $ds_x}]
     set y0 $lane_y
     set middle [expr {$lane == $middle_lane}]
-    if {$lane == 0} {set lanes_left [expr {$x0 - 8.2}]}
-    if {$lane == $lanes - 1} {set lanes_right [expr {$x0 + 8.2}]}
+    if {$lane == 0} {set lanes_left [expr {$x0 - $outer_x - 0.4}]}
+    if {$lane == $lanes - 1} {set lanes_right [expr {$x0 + $outer_x + 0.4}]}
 
-    # well and tap
-    rect nwell [expr {$x0 - 7.95}] [expr {$y0 - $lane_half - 0.75}] [expr {$x0 + 7.95}] [expr {$y0 + $lane_half + 1.6}]
+    # sense well and its tap on vs
+    rect nwell [expr {$x0 - $sense_well_x}] [expr {$y0 - $lane_half - 0.75}] [expr {$x0 + $sense_well_x}] [expr {$y0 + $lane_half + 1.6}]
     rect nsd [expr {$x0 + $vs_x - 0.31}] [expr {$y0 + $lane_half + 0.725}] [expr {$x0 + $vs_x + 0.34}] [expr {$y0 + $lane_half + 1.275}]
     rect nsc [expr {$x0 + $vs_x - 0.185}] [expr {$y0 + $lane_half + 0.85}] [expr {$x0 + $vs_x + 0.215}] [expr {$y0 + $lane_half + 1.15}]
     rect mcon [expr {$x0 + $vs_x - 0.085}] [expr {$y0 + $lane_half + 0.915}] [expr {$x0 + $vs_x + 0.085}] [expr {$y0 + $lane_half + 1.085}]
@@ -383,7 +398,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     # header gates: pads above and below the fingers joined by bars, bars joined outside the device
     foreach side {-1 1} {
         set centre [expr {$x0 + $side * $header_x}]
-        set outer [expr {$x0 + $side * 7.8}]
+        set outer [expr {$x0 + $side * $outer_x}]
         set top [expr {$y0 + $half_w + 0.32}]
         set bottom [expr {$y0 - $half_w - 0.32}]
         set inner_top [expr {$centre - $side * (($header_fingers - 1) / 2.0 * $strip_pitch + 0.145)}]
@@ -401,7 +416,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     if {$middle} {
         rect metal2 [expr {$x0 + $header_x - $span}] [expr {$supply_y - 0.2}] [expr {$x0 + $header_x + $span}] [expr {$supply_y + 0.2}]
     }
-    rect metal2 [expr {$x0 - $header_x - $span}] [expr {$vs_y - 0.2}] [expr {$x0 + 7.96}] [expr {$vs_y + 0.2}]
+    rect metal2 [expr {$x0 - $header_x - $span}] [expr {$vs_y - 0.2}] [expr {$x0 + $outer_x + 0.16}] [expr {$vs_y + 0.2}]
     for {set k 0} {$k <= $header_fingers} {incr k} {
         set offset [expr {($k - $header_fingers / 2.0) * $strip_pitch}]
         foreach side {-1 1} {
@@ -412,6 +427,50 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
                 via1 $strip $vs_y
             }
         }
+    }
+
+    # well switches
+    # Outer device from the header's supply, inner one from vs, their drains on the well tap between them;
+    # each gate is on the other device's source. A dummy reference header's supply is vs.
+    foreach side {-1 1} {
+        set centre [expr {$x0 + $side * $header_x}]
+        set y [expr {$y0 + $switch_y}]
+        set name [expr {$side < 0 ? "monitor" : "reference"}]
+        set orient [expr {$side < 0 ? 0 : "h"}]
+        place $switch_cell ${name}_well_supply$lane [expr {$centre + $side * $switch_x}] $y $orient
+        place $switch_cell ${name}_well_lane$lane [expr {$centre - $side * $switch_x}] $y $orient
+
+        # drains to the tap
+        set tap_y [expr {$y0 + $switch_tap_y}]
+        rect metal1 [expr {$centre - $switch_drain - 0.115}] [expr {$y - 0.21}] [expr {$centre + $switch_drain + 0.115}] [expr {$y + 0.21}]
+        rect metal1 [expr {$centre - 0.115}] $y [expr {$centre + 0.115}] $tap_y
+        rect nsd [expr {$centre - 0.325}] [expr {$tap_y - 0.275}] [expr {$centre + 0.325}] [expr {$tap_y + 0.275}]
+        rect nsc [expr {$centre - 0.2}] [expr {$tap_y - 0.15}] [expr {$centre + 0.2}] [expr {$tap_y + 0.15}]
+        rect mcon [expr {$centre - 0.085}] [expr {$tap_y - 0.085}] [expr {$centre + 0.085}] [expr {$tap_y + 0.085}]
+        rect metal1 [expr {$centre - 0.17}] [expr {$tap_y - 0.17}] [expr {$centre + 0.17}] [expr {$tap_y + 0.17}]
+        rect nwell [expr {$centre - 2.4}] [expr {$y0 - $half_w - 0.7}] [expr {$centre + 2.4}] [expr {$tap_y + 0.5}]
+
+        # supply: the outer source down to the supply bar, or to vs on a dummy, and on to the inner gate
+        set source [expr {$centre + $side * $switch_source}]
+        set bar [expr {($side < 0 || $middle) ? $supply_y : $vs_y}]
+        via1 $source $y
+        rect metal2 [expr {$source - 0.16}] [expr {$bar - 0.2}] [expr {$source + 0.16}] [expr {$y + 0.16}]
+        set inner_gate [expr {$centre - $side * $switch_x}]
+        set low [expr {$y - 1.0}]
+        rect metal1 [expr {$inner_gate - 0.115}] $low [expr {$inner_gate + 0.115}] [expr {$y - 0.415}]
+        rect metal1 [expr {min($inner_gate, $source) - 0.115}] [expr {$low - 0.115}] [expr {max($inner_gate, $source) + 0.115}] [expr {$low + 0.115}]
+        via1 $source $low
+
+        # vs: a metal 3 riser from the vs bar to the inner source, and on to the outer gate
+        set inner_source [expr {$centre - $side * $switch_source}]
+        set outer_gate [expr {$centre + $side * $switch_x}]
+        rect metal3 [expr {$inner_source - 0.2}] [expr {$vs_y - 0.2}] [expr {$inner_source + 0.2}] [expr {$y + 0.2}]
+        via2 $inner_source $vs_y
+        via2 $inner_source $y
+        via1 $inner_source $y
+        rect metal2 [expr {$inner_source - 0.19}] [expr {$y - 0.19}] [expr {$inner_source + 0.19}] [expr {$y + 0.69}]
+        rect metal2 [expr {min($outer_gate, $inner_source) - 0.16}] [expr {$y + 0.37}] [expr {max($outer_gate, $inner_source) + 0.16}] [expr {$y + 0.69}]
+        via1 $outer_gate [expr {$y + 0.53}]
     }
 
     # sense device: drain on the left strip, source on the right
@@ -451,13 +510,13 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 
     # header gates to their buses
     set monitor_gate [expr {$middle ? "mon_n" : "vss"}]
-    rect metal1 [expr {$x0 - 7.915}] [expr {[lane_bus_y $monitor_gate] - 0.2}] [expr {$x0 - 7.685}] [expr {$y0 - $half_w}]
-    via1 [expr {$x0 - 7.8}] [lane_bus_y $monitor_gate]
+    rect metal1 [expr {$x0 - $outer_x - 0.115}] [expr {[lane_bus_y $monitor_gate] - 0.2}] [expr {$x0 - $outer_x + 0.115}] [expr {$y0 - $half_w}]
+    via1 [expr {$x0 - $outer_x}] [lane_bus_y $monitor_gate]
     if {$middle} {
-        rect metal1 [expr {$x0 + 7.685}] [expr {[lane_bus_y ref_n] - 0.2}] [expr {$x0 + 7.915}] [expr {$y0 - $half_w}]
-        via1 [expr {$x0 + 7.8}] [lane_bus_y ref_n]
+        rect metal1 [expr {$x0 + $outer_x - 0.115}] [expr {[lane_bus_y ref_n] - 0.2}] [expr {$x0 + $outer_x + 0.115}] [expr {$y0 - $half_w}]
+        via1 [expr {$x0 + $outer_x}] [lane_bus_y ref_n]
     } else {
-        via1 [expr {$x0 + 7.8}] $vs_y
+        via1 [expr {$x0 + $outer_x}] $vs_y
     }
 
     # supplies: metal 3 risers from the header bars
@@ -493,8 +552,8 @@ foreach x [list $left_strap $right_strap] {
 foreach name $bus_names {
     set y [lane_bus_y $name]
     if {$name in {vref mon_n ref_n}} {
-        set left [expr {$middle_x - 8.2}]
-        set right [expr {$middle_x + 8.2}]
+        set left [expr {$middle_x - $outer_x - 0.4}]
+        set right [expr {$middle_x + $outer_x + 0.4}]
     } elseif {$name eq "vss"} {
         set left $left_strap
         set right [expr {$right_strap + $strap_width}]

@@ -50,6 +50,6 @@ cflop4 cp 0 5f
 cflop5 cp 0 5f
 cflop6 cp 0 5f
 
-* gates of eight 5.5 um header fingers each
-cheader_monitor mon_n 0 94f
-cheader_reference ref_n 0 94f
+* gates of eight 6 um hvt header fingers each
+cheader_monitor mon_n 0 100f
+cheader_reference ref_n 0 100f
