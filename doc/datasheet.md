@@ -256,12 +256,10 @@ after calibration, measured at the macro's own pins.
 | power from `vmon` | none | 5.47 uW | 6.31 uW | 4.83 uW | S |
 | power from `vref` | none | 0.00 uW | 0.00 uW | -0.01 uW | S |
 | total power at the pins, 1 MS/s | at most 20 uW at tt | 13.57 uW | 13.47 uW, not judged | 19.96 uW, not judged | S |
-| `vref` pin current between samples, rail 1.60 V to 1.90 V | at most 150 nA (the project's own row) | 1.40 nA | 0.21 nA | 107.6 nA | R |
 
 The specification states power at typical only. A negative figure means that the pin returns current to its
-source. The worst `vref` current flows with `cal` high and the rail at 1.90 V, where lane 3's monitor header,
-which is off, leaks from the rail into the reference once the rail is above the clean supply. At ff_hot
-107.6 nA moves a 10 ohm reference by about 1 uV.
+source. The current that the reference pin carries between samples is given under the power sequencing
+below.
 
 ![power by block and by pin at tt](power_by_block.png)
 
@@ -271,6 +269,39 @@ system bench at tt from `make demo`, which simulates the extracted array. The bl
 such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars are shares of the clean
 supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins of the system bench are
 the figures that the specification judges.
+
+### Power sequencing and the reference pin
+
+The clean supply, the rail and the reference may come up and go down in any order. Each of lane 3's two
+headers sits in an n-well of its own, which a pair of small devices switches to the higher of the header's
+two terminals, so no junction of the reference path is forward-biased whichever supply is missing. The
+headers' gate drivers run from a high level that is the clean supply while it is present and the higher of
+`vmon` and `vref` while it is missing, and without the clean supply both drivers hold their headers off. The
+headers are hvt devices, which keep the off header's leakage low under the whole rail or reference.
+
+The `reference_load` bench (run R) takes an operating point between samples, with `launch` low, the clock
+idle and the code at 0, for every combination of these levels:
+
+| Input | Levels |
+|---|---|
+| clean supply `vdd` | the corner's level, 1.71 V, 1.89 V and 0 V |
+| rail `vmon` | 0 V, 1.20 V, and 1.60 V to 1.90 V in 50 mV steps |
+| reference `vref` | 1.74 V and 0 V |
+| `cal` | low and high, from boundary cells that keep their own supply while `vdd` is off |
+
+At ff_hot the 1.71 V supply is the crossing of fast silicon at 100 C with the low clean supply.
+
+| Figure | Limit (the project's own rows) | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| `vref` pin current with `vref` at 1.74 V and `vdd` present, worst case | at most 100 nA | 0.031 nA | 0.029 nA | 9.50 nA | R |
+| current into or out of `vref` held at 0 V, worst case | at most 1 uA | 0.055 nA | 0.028 nA | 65.6 nA | R |
+| largest current at the `vmon`, `vref` or `vdd` pin with `vdd` at 0 V | at most 1 uA | 0.110 nA | 0.041 nA | 3.88 nA | R |
+
+At ff_hot the worst reference current flows with the clean supply at 1.71 V, the rail at 1.90 V and `cal`
+low, from the rail through the off reference header, whose gate sits at the clean supply. With the reference
+at 0 V the worst case is the same, 65.6 nA out of the pin. With the rail at 0 V and the reference up the pin
+sources at most 0.031 nA at tt and 1.48 nA at ff_hot. The row's 100 nA would move the reference by 1 mV
+through a 10 kohm source.
 
 ### Model records
 
