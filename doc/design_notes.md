@@ -218,3 +218,28 @@ A third whole `.ci/run` on unchanged benches took 30 min 52 s against 28 min 37 
 because the system runs start only once the thresholds and mismatch runs hold the cores. The mismatch bench
 now samples a bracket's ends only when every bisection step read alike, which gives the same thresholds at 42
 samples a seed instead of 56, and the next run took 25 min 28 s.
+
+## Reference path: the drivers' high level
+
+The first gate drivers took their high level from a cross-coupled choice of the highest of `vdd`, `vmon` and
+`vref`. In use the three inputs lie within a threshold of each other, so every choosing device sat in
+subthreshold and passed less than the leakage of the nodes that it fed. On the schematic at tt, with `vdd` at
+1.71 V and the rail at 1.90 V, the high level settled at 1.42 V, the off reference header had 0.48 V of gate
+drive, and 21 nA flowed from the rail into `vref` (`signoff sim signoff/skimrail.toml reference_load --corner
+tt --schematic`). The clean supply is now switched onto the high level whenever it is present, by a device
+whose gate is pulled low by an inverter on `vdd`, and the higher of `vmon` and `vref` takes over only while
+`vdd` is missing. The off header's gate then sits at the clean supply, up to 0.19 V below the rail, which
+the hvt header tolerates (9.50 nA at ff_hot with `vdd` at 1.71 V, run R of the datasheet).
+
+## Reference path: a kit bin without a model
+
+The well switches were first drawn as hvt devices of 0.42 by 0.5 um. At ss that bin's model has a negative
+Dsub and Pclm, and an off device leaked 550 nA, which read as 472 nA into a missing reference at ss_cold.
+The switches and the level shifter's pull-ups are 0.42 by 1 um, which leaks a few pA at every corner.
+
+## Reference path: header on-resistance
+
+hvt headers of the old 40 um width have about 96 ohm on at tt instead of 81 ohm. With 44 um the extracted
+array's worst lane offset at ff_hot rose from 19.84 mV to 23.75 mV (`signoff run signoff/sense_array.toml`),
+because every lane's drop grew. Eight 6 um fingers (48 um) give 80 ohm at tt, and the same run gave 19.84 mV
+again at ff_hot, 13.59 mV at tt and 14.92 mV at ss_cold.
