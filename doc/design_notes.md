@@ -227,8 +227,8 @@ subthreshold and passed less than the leakage of the nodes that it fed. On the s
 1.71 V and the rail at 1.90 V, the high level settled at 1.42 V, the off reference header had 0.48 V of gate
 drive, and 21 nA flowed from the rail into `vref` (`signoff sim signoff/skimrail.toml reference_load --corner
 tt --schematic`). The clean supply is now switched onto the high level whenever it is present, by a device
-whose gate is pulled low by an inverter on `vdd`, and the higher of `vmon` and `vref` takes over only while
-`vdd` is missing. The off header's gate then sits at the clean supply, up to 0.19 V below the rail, which
+whose gate an inverter of `vdd` pulls low, and the higher of `vmon` and `vref` takes over only while `vdd` is
+missing. The off header's gate then sits at the clean supply, up to 0.19 V below the rail, which
 the hvt header tolerates (9.50 nA at ff_hot with `vdd` at 1.71 V, run R of the datasheet).
 
 ## Reference path: a kit bin without a model
