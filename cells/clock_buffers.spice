@@ -43,7 +43,8 @@ cwire_cp cp vss 20f
 * The clean supply is switched onto the drivers' high level whenever it is present, and the higher of vmon
 * and vref takes over while it is missing, so that both headers stay off. A cross-coupled choice of all
 * three fails in use, because the three supplies sit within a threshold of each other and the choosing
-* devices then pass less than the leakage of the nodes that they feed.
+* devices then pass less than the leakage of the nodes that they feed. The pmos on these nodes are hvt,
+* because a standard one leaks about 50 nA/um at fast silicon and 100 C and the node may draw on vref.
 xselect_rail upper vref vmon upper sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xselect_ref upper vmon vref upper sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsupply_missing_p supply_missing vdd upper upper sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
