@@ -377,7 +377,7 @@ plate area of each MIM capacitor, multiplied by an assumed factor for each kind 
 
 The MIM units are counted beside the transistors, although they could sit above them. Applied to the sense
 array's schematic, the same estimate gives 4340 um^2 against the 11742 um^2 drawn. The drawn array also
-carries a ring of dummy units, the `ds` buses with a shield and an n-well for each lane, which the estimate
+carries a ring of dummy units, the `ds` buses with a shield and three n-wells in each lane, which the estimate
 does not count, so the estimate of the four schematic blocks is likely to be low as well.
 
 ## Layout
