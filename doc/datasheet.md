@@ -272,8 +272,8 @@ the figures that the specification judges.
 
 ### Power sequencing and the reference pin
 
-The clean supply, the rail and the reference may come up and go down in any order. Each of lane 3's two
-headers sits in an n-well of its own, which a pair of small devices switches to the higher of the header's
+Any of the clean supply, the rail and the reference may be missing while the others are up. Each of lane 3's
+two headers sits in an n-well of its own, which a pair of small devices switches to the higher of the header's
 two terminals, so no junction of the reference path is forward-biased whichever supply is missing. The
 headers' gate drivers run from a high level that is the clean supply while it is present and the higher of
 `vmon` and `vref` while it is missing, and without the clean supply both drivers hold their headers off. The
