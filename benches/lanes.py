@@ -7,6 +7,7 @@ so mismatch drawn at load time holds for the whole search.
 import argparse
 import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -20,16 +21,22 @@ MIDDLE = 3
 
 LAUNCH_NS = 3.0
 STOP_NS = 25.0
+# a sample ends this long after cp rises, where every flip-flop output has long settled (clock to q is
+# below 0.4 ns at every corner); the quiet tail up to STOP_NS cost about a tenth of a sample at typical
+SETTLE_NS = 2.0
 SWEEP = [round(1.60 + 0.01 * step, 3) for step in range(31)]
 BISECTIONS = 5
 # the rail is held well below the reference while lane 3 calibrates, so a reference path that is open or on
 # the wrong lane moves the middle lane
 CALIBRATION_RAIL = 1.60
-# mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
-MISMATCH_BRACKET = 0.016
-MISMATCH_BISECTIONS = 6
-# fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical
+# fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical,
+# and the lane thresholds that it finds there
 TYPICAL_CODE = 65
+TYPICAL_THRESHOLDS = [1.6295, 1.6683, 1.7048, 1.7361, 1.7748, 1.8173, 1.8589]
+# mismatch: each lane bracketed about 4 sigma (3 mV at typical) either side of its typical threshold, then
+# bisected to 0.75 mV
+MISMATCH_BRACKET = 0.012
+MISMATCH_BISECTIONS = 5
 
 
 def deck_text(header, netlist):
@@ -75,11 +82,22 @@ class LaneBench:
         for bit in range(LANES):
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vcode{bit} dc={level}")
+
+        # the run halts where cp rises and resumes to a fixed time after it, so the halt changes no time step
+        self.spice.command("delete all")
+        self.spice.command(f"stop when v(xdut.cp) > {0.5 * self.vdd:.4f}")
         self.spice.command(f"tran 20p {STOP_NS}n 0 250p")
+        end = self.spice.vector("time")[-1]
+        if end < STOP_NS * 1e-9 - 1e-12:
+            self.spice.command("delete all")
+            if end > LAUNCH_NS * 1e-9:
+                self.spice.command(f"stop when time > {end + SETTLE_NS * 1e-9:.6e}")
+            self.spice.command("resume")
+            end = self.spice.vector("time")[-1]
         self.samples += 1
         bits = []
         for lane in range(LANES):
-            level = self.spice.value_at(f"v(q{lane})", STOP_NS * 1e-9)
+            level = self.spice.value_at(f"v(q{lane})", end)
             bits.append(measure.logic_level(level, self.vdd))
         die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
         return bits, die_rail
@@ -141,13 +159,13 @@ def widen(bench, lane, low, high, code, step=0.1):
 
 
 def mismatch_threshold(bench, lane, code):
-    """Bisect a lane about its nominal threshold.
+    """Bisect a lane about its typical threshold.
 
     The bracket's ends are sampled only when every bisection step read alike, because a step that read 0
     and one that read 1 already bracket the flip. The result is the one that checking the ends first gives,
     at two samples fewer a lane."""
-    nominal = measure.NOMINAL_V[lane]
-    low, high = nominal - MISMATCH_BRACKET, nominal + MISMATCH_BRACKET
+    typical = TYPICAL_THRESHOLDS[lane]
+    low, high = typical - MISMATCH_BRACKET, typical + MISMATCH_BRACKET
     seen = set()
 
     def reads_one(rail):
@@ -174,6 +192,13 @@ def run_mismatch(bench, code):
     return [mismatch_threshold(bench, lane, code) for lane in range(LANES)]
 
 
+def cpu_seconds():
+    """User and system time of this process and the children that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["thresholds", "mismatch"])
@@ -197,6 +222,7 @@ def main():
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     figures["samples"] = bench.samples
+    figures["cpu_s"] = cpu_seconds()
     measure.print_figures(figures)
     return 0
 

@@ -6,7 +6,6 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
 
 import lanes  # noqa: E402
-import measure  # noqa: E402
 
 
 class FakeLanes(lanes.LaneBench):
@@ -22,24 +21,24 @@ class FakeLanes(lanes.LaneBench):
         return [int(die_rail > flip) for flip in self.flips], die_rail
 
 
-def nominal_plus(offsets):
-    return [measure.NOMINAL_V[lane] + offset for lane, offset in enumerate(offsets)]
+def typical_plus(offsets):
+    return [lanes.TYPICAL_THRESHOLDS[lane] + offset for lane, offset in enumerate(offsets)]
 
 
 def test_flips_inside_the_bracket_take_only_the_bisections():
-    offsets = [0.003, -0.007, 0.0, 0.012, -0.014, 0.005, -0.001]
-    bench = FakeLanes(nominal_plus(offsets))
+    offsets = [0.003, -0.007, 0.0, 0.0085, -0.0125, 0.005, -0.001]
+    bench = FakeLanes(typical_plus(offsets))
     found = lanes.run_mismatch(bench, 65)
     for lane, flip in enumerate(bench.flips):
         assert abs(found[lane] - flip) <= 0.0005
     assert bench.samples == lanes.LANES * lanes.MISMATCH_BISECTIONS
 
 
-@pytest.mark.parametrize("offset", [-0.021, -0.0155, 0.0152, 0.023])
+@pytest.mark.parametrize("offset", [-0.041, -0.0135, 0.0095, 0.019])
 def test_a_flip_outside_the_bracket_is_found_either_side(offset):
     offsets = [0.0] * lanes.LANES
     offsets[4] = offset
-    bench = FakeLanes(nominal_plus(offsets))
+    bench = FakeLanes(typical_plus(offsets))
     found = lanes.mismatch_threshold(bench, 4, 65)
     assert abs(found - bench.flips[4]) <= 0.0005
 
@@ -48,4 +47,71 @@ def test_a_lane_that_never_flips_fails():
     offsets = [0.0] * lanes.LANES
     offsets[2] = 1.0
     with pytest.raises(lanes.SimulationError):
-        lanes.mismatch_threshold(FakeLanes(nominal_plus(offsets)), 2, 65)
+        lanes.mismatch_threshold(FakeLanes(typical_plus(offsets)), 2, 65)
+
+
+class FakeSpice:
+    """Halts the transient where cp would rise, and resumes to where the last stop condition asks."""
+
+    def __init__(self, cp_ns, vdd=1.8):
+        self.cp_ns = cp_ns
+        self.vdd = vdd
+        self.commands = []
+        self.end = None
+        self.read_at = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            self.end = self.cp_ns if self.cp_ns is not None else lanes.STOP_NS
+        elif text == "resume":
+            stops = [line for line in self.commands if line.startswith("stop when time")]
+            last_delete = max(index for index, line in enumerate(self.commands) if line == "delete all")
+            wanted = [line for line in stops if self.commands.index(line) > last_delete]
+            self.end = float(wanted[-1].split(">")[1]) * 1e9 if wanted else lanes.STOP_NS
+        return []
+
+    def vector(self, name):
+        assert name == "time"
+        return [0.0, self.end * 1e-9]
+
+    def value_at(self, name, time):
+        self.read_at.append((name, time))
+        return self.vdd if name in ("v(q0)", "v(q1)") else (1.74 if name == "v(vmon)" else 0.0)
+
+
+def spice_bench(cp_ns):
+    bench = lanes.LaneBench.__new__(lanes.LaneBench)
+    bench.spice = FakeSpice(cp_ns)
+    bench.vdd = 1.8
+    bench.samples = 0
+    return bench
+
+
+def test_a_sample_ends_a_settling_time_after_cp():
+    bench = spice_bench(8.7)
+    bits, die_rail = bench.sample(1.74, 65)
+    assert bits == [1, 1, 0, 0, 0, 0, 0]
+    assert die_rail == 1.74
+    assert "stop when v(xdut.cp) > 0.9000" in bench.spice.commands
+    assert bench.spice.commands[-1] == "resume"
+    reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
+    assert reads == [pytest.approx((8.7 + lanes.SETTLE_NS) * 1e-9)] * lanes.LANES
+    assert ("v(vmon)", pytest.approx(lanes.LAUNCH_NS * 1e-9)) in bench.spice.read_at
+
+
+def test_a_run_that_never_halts_is_read_at_its_end():
+    bench = spice_bench(None)
+    bench.sample(1.74, 127)
+    assert "resume" not in bench.spice.commands
+    reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
+    assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
+
+
+def test_cp_high_before_the_launch_runs_the_whole_sample():
+    bench = spice_bench(1.0)
+    bench.sample(1.74, 65)
+    assert bench.spice.commands[-1] == "resume"
+    assert not any(line.startswith("stop when time") for line in bench.spice.commands)
+    reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
+    assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
