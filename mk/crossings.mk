@@ -2,7 +2,7 @@ CROSSING_RUN := build/crossings
 CROSSING_CELLS := cells/sense_inverter.spice cells/header_pair.spice cells/sense_array.spice \
 	cells/lane_dff.spice cells/delay_line.spice cells/clock_buffers.spice cells/vref_decap.spice
 
-.PHONY: crossings
+.PHONY: crossings crossing-thresholds
 
 # the crossings bench outside signoff, on the schematic cells
 crossings:
@@ -33,4 +33,12 @@ $(addprefix crossing-blocks-,$(CROSSING_NAMES)): crossing-blocks-%:
 crossing-system: build-cosim layout
 	signoff extract signoff/sense_array.toml
 	$(PYTHON) scripts/system_run.py $(CROSSING_NAMES) --jobs $(CROSSING_JOBS) --work $(CROSSING_RUN)/system \
+		--array build/extracted/sense_array.spice
+
+# the thresholds bench at the four crossings that the crossings bench leaves out, on the extracted sense array
+CROSSING_THRESHOLDS := slow_hot_high fast_cold_low slow_low_rc fast_high_rc
+
+crossing-thresholds: layout
+	signoff extract signoff/sense_array.toml
+	$(PYTHON) benches/crossings.py --crossings $(CROSSING_THRESHOLDS) --jobs 2 --work $(CROSSING_RUN)/thresholds \
 		--array build/extracted/sense_array.spice

@@ -21,4 +21,29 @@ def test_garbled_value_fails():
 def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert crossings.main() == 1
+    assert crossings.main([]) == 1
+
+
+def test_unknown_crossing_or_no_array_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.main(["--crossings", "nokit_corner", "--array", str(tmp_path / "array.spice")])
+    with pytest.raises(SystemExit):
+        crossings.main(["--crossings", "slow_hot_high"])
+
+
+def test_missing_extracted_array_fails(tmp_path):
+    assert crossings.main(["--crossings", "slow_hot_high", "--array", str(tmp_path / "absent.spice"),
+                           "--work", str(tmp_path)]) == 1
+
+
+def test_every_case_printed_and_a_short_one_fails(monkeypatch, tmp_path):
+    printed = {"slow_hot_high": {"code": 71.0, "mid_error_mv": 1.4, "lane_error_mv": 27.97, "bubbles": 0.0},
+               "fast_cold_low": {"code": 48.0, "mid_error_mv": 5.2, "lane_error_mv": 17.66}}
+    monkeypatch.setattr(crossings, "run_case", lambda corner, vdd, netlist, work: (0, printed[corner]))
+    cases = {name: (name, None) for name in printed}
+    status, lines = crossings.run_all(cases, "cells.spice", tmp_path, 2)
+    assert status == 1
+    assert lines == ["slow_hot_high_code = 71", "slow_hot_high_mid_error_mv = 1.4",
+                     "slow_hot_high_lane_error_mv = 27.97", "slow_hot_high_bubbles = 0"]
+    monkeypatch.setattr(crossings, "run_case", lambda corner, vdd, netlist, work: (1, printed["slow_hot_high"]))
+    assert crossings.run_all({"slow_hot_high": ("slow_hot_high", None)}, "cells.spice", tmp_path, 1)[0] == 1
