@@ -40,5 +40,6 @@ tran 0.2n 29.6u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(clk) v(rst_n_a) v(launch) v(cal_done_a) v(cal_fail_a) v(valid_a) v(dout0_a) v(dout1_a) v(dout2_a) v(dout3_a) v(dout4_a) v(dout5_a) v(dout6_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vmon) v(vdd) v(vref) i(vpin_vdd) i(vpin_vmon) i(vpin_vref)
+rusage time
 .endc
 .end

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """CPU time by bench from the run folders that signoff leaves, for the README's table of sign-off cost.
 
-A run's CPU time is its own cpu_s figure where the bench prints one (command benches), or the
-"Total CPU time" line that ngspice prints into a deck's run log. A run with neither is counted by its wall
-time, from the command file that signoff writes as the run starts to the last file written in its folder,
-which on a machine with a free core for each run is its CPU time within a few per cent.
+A run's CPU time is its own cpu_s figure where the bench prints one (command benches), or the analysis
+time that ngspice's "rusage time" prints into a deck's run log, which leaves out the few seconds of reading
+the models. A run with neither is counted by its wall time, from the command file that signoff writes as the
+run starts to the last file written in its folder, which on a machine with a free core for each run is its
+CPU time within a few per cent.
 """
 import argparse
 import collections
@@ -12,7 +13,7 @@ import pathlib
 import re
 import sys
 
-CPU_LINE = re.compile(r"^(?:cpu_s|Total CPU time \(seconds\)) = (.*)$", re.MULTILINE)
+CPU_LINE = re.compile(r"^(?:cpu_s|Total analysis time \(seconds\)) = (.*)$", re.MULTILINE)
 
 
 class CostError(RuntimeError):

@@ -24,7 +24,8 @@ def test_own_figure_then_ngspice_line_then_wall_time(tmp_path):
     root = tmp_path / "skimrail"
     make_run(root / "spec" / "thresholds" / "tt", "command", "code = 65\ncpu_s = 240.5\n", end=1300.0)
     make_run(root / "spec" / "thresholds" / "ss_cold", "command", "code = 17\ncpu_s = 120.0\n", end=1100.0)
-    make_run(root / "spec" / "system" / "tt", "run", "Total CPU time (seconds) = 600.000\n", end=1900.0)
+    make_run(root / "spec" / "system" / "tt", "run", "No. of Data Rows : 46551\nTotal analysis time (seconds) = 600.000\n",
+             end=1900.0)
     make_run(root / "spec" / "reference_load" / "tt", "run", "No. of Data Rows : 400\n", start=1000.0, end=1030.0)
     table = signoff_cost.collect(root)
     assert table[("", "thresholds")]["runs"] == 2
