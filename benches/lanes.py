@@ -83,7 +83,8 @@ class LaneBench:
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vcode{bit} dc={level}")
 
-        # the run halts where cp rises and resumes to a fixed time after it, so the halt changes no time step
+        # the run halts where cp rises and resumes to a fixed time after it, which changes no time step, and the
+        # halts are deleted afterwards because every circuit loaded in this process shares them
         self.spice.command("delete all")
         self.spice.command(f"stop when v(xdut.cp) > {0.5 * self.vdd:.4f}")
         self.spice.command(f"tran 20p {STOP_NS}n 0 250p")
@@ -94,6 +95,7 @@ class LaneBench:
                 self.spice.command(f"stop when time > {end + SETTLE_NS * 1e-9:.6e}")
             self.spice.command("resume")
             end = self.spice.vector("time")[-1]
+        self.spice.command("delete all")
         self.samples += 1
         bits = []
         for lane in range(LANES):

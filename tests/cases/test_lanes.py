@@ -94,7 +94,7 @@ def test_a_sample_ends_a_settling_time_after_cp():
     assert bits == [1, 1, 0, 0, 0, 0, 0]
     assert die_rail == 1.74
     assert "stop when v(xdut.cp) > 0.9000" in bench.spice.commands
-    assert bench.spice.commands[-1] == "resume"
+    assert bench.spice.commands[-2:] == ["resume", "delete all"]
     reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
     assert reads == [pytest.approx((8.7 + lanes.SETTLE_NS) * 1e-9)] * lanes.LANES
     assert ("v(vmon)", pytest.approx(lanes.LAUNCH_NS * 1e-9)) in bench.spice.read_at
@@ -104,6 +104,7 @@ def test_a_run_that_never_halts_is_read_at_its_end():
     bench = spice_bench(None)
     bench.sample(1.74, 127)
     assert "resume" not in bench.spice.commands
+    assert bench.spice.commands[-1] == "delete all"
     reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
     assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
 
@@ -111,7 +112,7 @@ def test_a_run_that_never_halts_is_read_at_its_end():
 def test_cp_high_before_the_launch_runs_the_whole_sample():
     bench = spice_bench(1.0)
     bench.sample(1.74, 65)
-    assert bench.spice.commands[-1] == "resume"
+    assert bench.spice.commands[-2:] == ["resume", "delete all"]
     assert not any(line.startswith("stop when time") for line in bench.spice.commands)
     reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
     assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
