@@ -181,8 +181,13 @@ class Run:
     def edge(self, source, at_ns):
         self.spice.command(f"alter @{source}[pulse] = [ 0 {self.vdd} {at_ns:.5f}n 100p 100p 100n 1u ]")
 
-    def transient(self, stop_ns):
+    def transient(self, stop_ns, halt=None):
+        """A run to stop_ns, or with halt given, only until that node rises through half the supply."""
+        self.spice.command("delete all")
+        if halt:
+            self.spice.command(f"stop when v({halt}) > {self.half:.4f}")
         self.spice.command(f"tran {STEP} {stop_ns:.4f}n 0 {MAX_STEP}")
+        self.spice.command("delete all")
         self.runs += 1
         self.times = self.spice.vector("time")
         self.launched = first_crossing(self.times, self.spice.vector("v(launch)"), self.half)
@@ -216,7 +221,7 @@ def launch_path(header, netlist, folder, vdd):
     for code in table_codes():
         for bit in range(BITS):
             run.alter(f"vcode{bit}", vdd if (code >> bit) & 1 else 0.0)
-        run.transient(LAUNCH_NS + LINE_WINDOW_NS)
+        run.transient(LAUNCH_NS + LINE_WINDOW_NS, halt="cp")
         clocked = run.crossing("cp", run.half)
         if clocked is None:
             raise CharacterisationError(f"cp did not rise within {LINE_WINDOW_NS} ns at code {code}")

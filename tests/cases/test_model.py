@@ -216,3 +216,50 @@ def test_sense_deck_holds_cp_low_and_loads_every_lane():
     assert "vline line_src 0 dc 0" in deck
     for lane in range(7):
         assert f"xlane{lane} ds{lane} cp q{lane} vdd 0 lane_dff" in deck
+
+
+class HaltingSpice:
+    """Stops a transient where the halt node would rise, at 6 ns, and records the commands."""
+
+    def __init__(self):
+        self.commands = []
+        self.end = None
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            halted = any(line.startswith("stop when v(cp)") for line in self.commands[-3:])
+            self.end = 6e-9 if halted else float(text.split()[2].rstrip("n")) * 1e-9
+        return []
+
+    def vector(self, name):
+        count = int(self.end / 1e-10) + 1
+        times = [index * 1e-10 for index in range(count)]
+        if name == "time":
+            return times
+        edge = 3.1e-9 if name == "v(launch)" else 5.95e-9
+        return [1.8 if time >= edge else 0.0 for time in times]
+
+
+def halting_run():
+    from model.characterise import Run
+    run = Run.__new__(Run)
+    run.spice, run.vdd, run.half, run.runs = HaltingSpice(), 1.8, 0.9, 0
+    return run
+
+
+def test_a_halted_run_still_times_its_node_and_leaves_no_halt():
+    run = halting_run()
+    run.transient(19.0, halt="cp")
+    assert "stop when v(cp) > 0.9000" in run.spice.commands
+    assert run.spice.commands[-1] == "delete all"
+    assert run.times[-1] == pytest.approx(6e-9)
+    assert run.crossing("cp", run.half) == pytest.approx(5.95e-9, abs=1e-10)
+
+
+def test_a_run_without_halt_sets_none_and_clears_old_ones():
+    run = halting_run()
+    run.transient(19.0)
+    assert run.spice.commands[0] == "delete all"
+    assert not any(line.startswith("stop") for line in run.spice.commands)
+    assert run.times[-1] == pytest.approx(19e-9)
