@@ -343,6 +343,7 @@ under `PDK_ROOT`, which come with the machine.
 | `sigma-shares` | the mismatch bench with mismatch on in one block at a time |
 | `crossing-blocks`, `crossing-system` | the block benches and the system bench at the six crossings |
 | `crossings` | the `crossings` bench outside sign-off |
+| `crossing-thresholds` | the thresholds bench on the extracted array at the four crossings that the `crossings` bench leaves out, two at a time |
 | `logic-bench`, `cosim-smoke` | the logic's Icarus benches, and the logic top alone in ngspice through d_cosim |
 | `code-noise` | the code-noise estimate from `.noise` at `NOISE_CORNER` (tt by default) |
 | `model-records` (`model-transfer`, `model-codes`, `model-drift`) | the model's transfer curve in 1 mV steps, thresholds at every code, and drift with `vdd` and temperature at tt, from the cells of the last `signoff sim signoff/skimrail.toml model --corner tt` |

@@ -218,3 +218,22 @@ A third whole `.ci/run` on unchanged benches took 30 min 52 s against 28 min 37 
 because the system runs start only once the thresholds and mismatch runs hold the cores. The mismatch bench
 now samples a bracket's ends only when every bisection step read alike, which gives the same thresholds at 42
 samples a seed instead of 56, and the next run took 25 min 28 s.
+
+## Sign-off cost: a lane sample's time
+
+A lane sample was thought to spend most of its time on its fresh operating point. ngspice's own counters on
+the thresholds deck at tt (extracted array, code 65) put the operating point at 0.08 s of a 3.2 s sample and
+the rest in the transient, about 375 accepted and 125 rejected time points at 3.5 iterations each, three
+quarters of it in the device load. Several samples in one transient would not pay either, because the falling
+launch edge that resets the delay line and discharges the `ds` nodes costs about as many time points as the
+launch itself (the system deck spends about 300 of the 1576 points of a sample on each launch edge), while a
+new operating point costs almost nothing.
+
+A sample now halts where `cp` rises and resumes to 2 ns later, so the quiet tail up to 25 ns is no longer
+simulated. Over a calibration, an 11-level sweep and three bisections at tt the solver iterations fell by 11 %
+(55582 to 49478), with the same `cp` edges to 0.01 ps and the same bits. Three settings that save more were
+rejected because they move `cp` between samples. Device bypass (`.options bypass=1`) cut the device load by a
+third but scattered `cp` by up to 3.5 ps between rails within 4.2 mV of each other, against 0.6 ps without it,
+and flipped lane 3 at 1.736 V. A 1 ns step limit moved `cp` by up to 3.6 ps, and a gear order of 3 or 4 saved
+nothing and moved `cp` by 2.4 ps. Note that `cp` also moves with the rail itself at a fixed code, by up to 20
+ps between 1.60 V and 1.86 V at tt with or without bypass.
