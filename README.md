@@ -62,7 +62,9 @@ ss_cold and ff_hot.
 
 The two supply crossings of the clean supply run in the same sign-off as rows of the project's own
 (`crossings` bench). Slow silicon at 0 C and 1.89 V calibrates at code 79 with a middle lane error of 4.22 mV,
-and fast silicon at 100 C and 1.71 V at code 57 with 2.34 mV.
+and fast silicon at 100 C and 1.71 V at code 57 with 2.34 mV. Their worst lane errors and bubbles have rows
+of their own (at most 40 mV, no bubble), and `signoff sim signoff/skimrail.toml crossings` on the extracted
+array gave 12.97 mV and 16.09 mV with no bubble at either crossing, and the same codes and middle lane errors.
 
 ### Drawn sense array
 
@@ -206,14 +208,21 @@ run.
 | Patch | Slip | Caught by | Figure in the sign-off run |
 |---|---|---|---|
 | `launch_every_ninth.patch` | the sequencer launches every ninth clock | sequencer_bench (logic) | 44419 failed checks |
-| `monitor_driver_tied_off.patch` | the monitor header's gate driver tied to `vdd`, so lane 3 stays on the rail while it calibrates | middle_lane_error (thresholds) | 42.3 mV to 70.8 mV |
-| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble (thresholds, extracted) | 2 to 3 codes |
+| `monitor_driver_tied_off.patch` | the monitor header's gate driver tied to `vdd`, so lane 3 stays on the rail while it calibrates | middle_lane_error (thresholds), now reference_pin_current (reference_load) | 42.3 mV to 70.8 mV |
+| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble (thresholds, extracted), now no_bubble_slow_high_supply (crossings, extracted) | 2 to 3 codes |
 | `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) | no match |
 | `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.03 LSB at tt |
 
 On a copy with the monitor driver fault, the thresholds bench gave middle lane errors of 69.2 mV at tt, 68.0
 mV at ss_cold and 59.5 mV at ff_hot, and 2.97 mV at tt when it calibrated with the rail at the reference,
 which is why the lane benches now calibrate with the rail at 1.60 V (schematic array, `signoff sim` runs).
+
+Two faults now go to cheaper rows, because a fault reruns its row's bench at every corner. With both of lane
+3's headers on while `cal` is high, the rail drives `vref` through them, and on a patched copy `signoff sim
+signoff/skimrail.toml reference_load --corner tt,ss_cold,ff_hot` gave 0.91 mA, 0.85 mA and 0.98 mA against the
+150 nA row. With lanes 4 and 5 swapped, `signoff sim signoff/skimrail.toml crossings` on a patched copy gave 2
+codes with a bubble at ss, 0 C, 1.89 V and 3 at ff, 100 C, 1.71 V, while the crossing lane errors stayed under
+40 mV (39.2 mV and 37.3 mV), so the bubbles catch it and the lane errors do not.
 
 ### Block runs
 
@@ -259,6 +268,42 @@ time was 183 s, 222 s and 203 s at tt, ss_cold and ff_hot, of which its lane ben
 budgets are planning figures and gate nothing. The system runs start only after the thresholds and mismatch
 runs have taken the cores, so they set the end of the run, which stays inside the specification's limit of
 30 minutes but above its aim of 20.
+
+### Cost of sign-off
+
+`.ci/run` ends by printing the whole run's CPU time (user and system time of every process that it waited
+for) and its wall time, however the run ends. `python3 scripts/signoff_cost.py build/signoff/skimrail` sums
+CPU time by bench and by planted fault from the run folders that `signoff run` leaves. A lane, crossings or
+model run prints its own `cpu_s`, the system deck prints ngspice's analysis time, and any other run is counted
+by its wall time, which its table shows in a column of its own.
+
+The budget of a whole `.ci/run` is 150 CPU-minutes and 25 minutes on 8 cores. The figures before are the
+design review's accounting of the landed run, with each planted fault counted as its row's bench at every
+corner. The figures after are those scaled by the work that each bench now does, measured on single benches
+at tt before and after each change (ngspice iterations or time points, and samples), because CPU time on the
+shared machine moved by up to a third with its load.
+
+| Bench | Runs in a sign-off | CPU-minutes a run, before | After | Total before | Total after |
+|---|---|---|---|---|---|
+| system | 3 corners | 11.3 | 9.2 | 34 | 27.6 |
+| mismatch | 20 seeds | 2.8 | 2.0 | 56 | 40.6 |
+| thresholds | 3 corners | 4.7 | 4.2 | 14 | 12.5 |
+| model | 3 corners | 4.0 | 3.5 | 12 | 10.5 |
+| crossings | 1 (two thresholds runs) | 11 | 9.9 | 11 | 9.9 |
+| fault `monitor_driver_tied_off` | thresholds, now reference_load, 3 corners | 4.7 | 0.3 | 14 | 1.0 |
+| fault `lane_units_swapped` | thresholds at 3 corners, now one crossings run | 4.7 | 9.9 | 14 | 9.9 |
+| fault `delay_leg_weight` | model, 3 corners | 4.0 | 3.5 | 12 | 10.5 |
+| build, flow, array sign-off, reference_load, logic, tests | | | | 12 | 12 |
+| total | | | | 179 | 134 |
+
+The review put the planted faults at about 25 CPU-minutes and the whole run at 164, so the total after lies
+between about 120 and 134 CPU-minutes until a `.ci/run` prints it. The savings come from these changes. A
+lane sample halts where `cp` rises and ends 2 ns later (11 % fewer solver iterations at tt, same code and
+thresholds, design notes). The mismatch bench brackets each lane 12 mV either side of its typical threshold
+and bisects it five times to 0.75 mV, 35 samples a seed instead of 42. The system deck holds each rail level
+for two samples instead of three and ends at 29.6 us instead of 36.6 us (19 % fewer time points, the same
+code, reads, cycles and power at tt). The monitor driver fault is caught by the reference pin current and the
+swapped lanes by the bubbles at the supply crossings, and the model bench's launch path runs halt at `cp`.
 
 ## Ports
 
