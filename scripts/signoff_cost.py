@@ -3,9 +3,8 @@
 
 A run's CPU time is its own cpu_s figure where the bench prints one (command benches), or the analysis
 time that ngspice's "rusage time" prints into a deck's run log, which leaves out the few seconds of reading
-the models. A run with neither is counted by its wall time, from the command file that signoff writes as the
-run starts to the last file written in its folder, which on a machine with a free core for each run is its
-CPU time within a few per cent.
+the models. A run with neither is counted by its wall time, from the command file that signoff writes when
+it queues the run to the last file written in its folder, which overstates a run that waited for a core.
 """
 import argparse
 import collections

@@ -128,6 +128,17 @@ allows, so no block was mended. The misses are lane 1 reading 0 at 1.68 V at the
 moves with the clean supply that runs the delay line. The `vref-decap-typ` leakage figure reads 0 at every
 crossing because the kit's transistor models carry no gate current, so it measures nothing.
 
+The thresholds bench at the four crossings that the `crossings` bench leaves out ran through `make
+crossing-thresholds` (extracted sense array, two runs at a time). Every lane error is inside the 40 mV of the
+locked row, but the span of the lanes grows with the clean supply, so the high-supply crossings come closest.
+
+| Crossing | Code | Middle lane error | Worst lane error | Codes with a bubble |
+|---|---|---|---|---|
+| ss, 100 C, 1.89 V, R and C high | 71 | 1.41 mV | 27.97 mV | 0 |
+| ff, 0 C, 1.71 V, R and C low | 51 | 5.16 mV | 17.66 mV | 0 |
+| ss, 0 C, 1.71 V, R and C low | 31 | 5.16 mV | 20.16 mV | 0 |
+| ff, 100 C, 1.89 V, R and C high | 89 | 4.53 mV | 26.09 mV | 0 |
+
 ### Reference pin current
 
 The `reference_load` bench holds the rail at 1.60 to 1.90 V in 50 mV steps with `cal` low and high, and
@@ -275,7 +286,8 @@ runs have taken the cores, so they set the end of the run, which stays inside th
 for) and its wall time, however the run ends. `python3 scripts/signoff_cost.py build/signoff/skimrail` sums
 CPU time by bench and by planted fault from the run folders that `signoff run` leaves. A lane, crossings or
 model run prints its own `cpu_s`, the system deck prints ngspice's analysis time, and any other run is counted
-by its wall time, which its table shows in a column of its own.
+by its wall time since signoff queued it, which its table shows in a column of its own because it overstates a
+run that waited for a core.
 
 The budget of a whole `.ci/run` is 150 CPU-minutes and 25 minutes on 8 cores. The figures before are the
 design review's accounting of the landed run, with each planted fault counted as its row's bench at every
