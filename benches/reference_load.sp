@@ -23,7 +23,7 @@ vcode6 code6_src 0 dc 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save i(vpin_vref) i(vpin_vmon) i(vpin_vdd) v(vdd) v(vmon) v(vref) v(cal) v(vio)
+save i(vpin_vref) i(vpin_vmon) i(vpin_vdd) v(vdd_pad) v(rail_source) v(vref_source) v(cal) v(vio)
 
 * clean supply at the corner's level, at both ends of its range, and off; the boundary cells that drive cal
 * keep their own supply when vdd is off, so both cal states are run there too
@@ -53,7 +53,7 @@ while supply_index < length(supplies)
         let level = $cal * boundary
         alter vcal dc = level
         op
-        wrdata reference_load.txt i(vpin_vref) i(vpin_vmon) i(vpin_vdd) v(vdd) v(vmon) v(vref) v(cal) v(vio)
+        wrdata reference_load.txt i(vpin_vref) i(vpin_vmon) i(vpin_vdd) v(vdd_pad) v(rail_source) v(vref_source) v(cal) v(vio)
         destroy all
       end
       let rail_index = rail_index + 1

@@ -14,7 +14,7 @@ RAILS_MV = [0, 1200, 1600, 1650, 1700, 1750, 1800, 1850, 1900]
 SUPPLY_ENDS = (1.71, 1.89)
 CAL_STATES = (0, 1)
 LEVEL_TOLERANCE = 0.005
-COLUMNS = ["i(vpin_vref)", "i(vpin_vmon)", "i(vpin_vdd)", "v(vdd)", "v(vmon)", "v(vref)", "v(cal)", "v(vio)"]
+COLUMNS = ["i(vpin_vref)", "i(vpin_vmon)", "i(vpin_vdd)", "v(vdd_pad)", "v(rail_source)", "v(vref_source)", "v(cal)", "v(vio)"]
 PINS = {"vref": "i(vpin_vref)", "vmon": "i(vpin_vmon)", "vdd": "i(vpin_vdd)"}
 
 
@@ -67,10 +67,13 @@ def nearest(value, levels, what):
 
 
 def classify(point, vdd, vref):
-    """(supply in V, rail in mV, reference present, cal) of one operating point, from its die-side levels."""
-    supply = nearest(point["v(vdd)"], supplies(vdd), "clean supply")
-    rail = nearest(point["v(vmon)"], [level * 1e-3 for level in RAILS_MV], "rail")
-    present = nearest(point["v(vref)"], [0.0, vref], "reference") > 0
+    """(supply in V, rail in mV, reference present, cal) of one operating point.
+
+    The case is read from the sources behind the pins' impedances, because a fault that loads a pin moves its
+    die-side level off the bench's levels while its current is what the rows must see."""
+    supply = nearest(point["v(vdd_pad)"], supplies(vdd), "clean supply")
+    rail = nearest(point["v(rail_source)"], [level * 1e-3 for level in RAILS_MV], "rail")
+    present = nearest(point["v(vref_source)"], [0.0, vref], "reference") > 0
     cal = measure.logic_level(point["v(cal)"], point["v(vio)"])
     return supply, round(rail * 1e3), present, cal
 
