@@ -296,8 +296,9 @@ for {set column -$edge} {$column <= $edge} {incr column} {
 # bottom plate
 # The plate is a comb: one metal 3 strip under each column, joined below the array, so that the ds tracks
 # between the columns run over bare field. The bar is kept 1.34 um clear of the lowest units (capm.11).
+# It is tall enough to cover the middle lane's metal 2 bus beneath it with margin on both sides.
 set bar_top [expr {-$row_pitch - 0.75 - 1.34}]
-set bar_bottom [expr {$bar_top - 1.0}]
+set bar_bottom [expr {$bar_top - 1.6}]
 set plate_left [expr {-$edge * $column_pitch - $plate_half}]
 set plate_right [expr {$edge * $column_pitch + $plate_half}]
 for {set column -$edge} {$column <= $edge} {incr column} {
@@ -306,14 +307,40 @@ for {set column -$edge} {$column <= $edge} {incr column} {
 }
 rect metal3 $plate_left $bar_bottom $plate_right $bar_top
 
+# middle lane shields
+# ds3 must not see the other lanes' edges, or its calibration moves with the rail. Its columns get
+# continuous vss walls on metal 4, on the left over the neighbouring column's plate contacts and on the
+# right over its own, and ds3 leaves the array on metal 2 beneath the plate's metal 3, so that no other
+# lane's track or bus crosses it.
+set shield_left_outer [expr {-$column_pitch + 1.18}]
+set shield_left_inner [expr {$far_left + 0.3}]
+set drop_x [expr {$near_left + 0.15}]
+set drop_via3_y [expr {$bar_bottom - 0.65}]
+set drop_via2_y [expr {$bar_bottom - 1.23}]
+set middle_bus_y [expr {($bar_top + $bar_bottom) / 2.0}]
+set middle_drops {}
+for {set column -$half_columns} {$column <= $half_columns} {incr column} {
+    if {$lowest($column) ne $middle_lane} continue
+    set x [expr {$column * $column_pitch}]
+    rect metal4 [expr {$x + $shield_left_outer}] $bar_bottom [expr {$x + $shield_left_inner}] $column_top
+    rect metal4 [expr {$x + 1.18}] $bar_bottom [expr {$x + 1.66}] $column_top
+    via3 [expr {$x + $drop_x}] $drop_via3_y
+    rect metal3 [expr {$x + $drop_x - 0.21}] [expr {$drop_via2_y - 0.19}] [expr {$x + $drop_x + 0.21}] [expr {$drop_via3_y + 0.21}]
+    via2 [expr {$x + $drop_x}] $drop_via2_y
+    rect metal2 [expr {$x + $drop_x - 0.15}] [expr {$drop_via2_y - 0.19}] [expr {$x + $drop_x + 0.15}] [expr {$middle_bus_y + 0.15}]
+    lappend middle_drops [expr {$x + $drop_x}]
+}
+
 # ds tracks down to the buses
 set jog_y [expr {$bar_bottom - 0.5}]
-set band_top [expr {$jog_y - 0.65}]
-# The middle lane's bus comes first, next to the plate, and a vss shield separates it from the others.
-set bus_order [list $middle_lane shield]
+set band_top [expr {$jog_y - 1.7}]
+# The middle lane's bus is the last, a short landing above its lane behind a vss shield, reached on metal 2
+# under a metal 3 cover hung from the plate.
+set bus_order {}
 for {set lane 0} {$lane < $lanes} {incr lane} {
     if {$lane != $middle_lane} {lappend bus_order $lane}
 }
+lappend bus_order shield $middle_lane
 proc bus_y {lane} {
     global band_top bus_pitch bus_order
     return [expr {$band_top - 0.8 - [lsearch $bus_order $lane] * $bus_pitch}]
@@ -323,7 +350,9 @@ set connector_slot 0.4
 for {set lane 0} {$lane < $lanes} {incr lane} {set landings($lane) {}}
 for {set column -$half_columns} {$column <= $half_columns} {incr column} {
     set x [expr {$column * $column_pitch}]
-    if {$lowest($column) ne ""} {
+    if {$lowest($column) eq $middle_lane} {
+        rect metal4 [expr {$x + $near_left}] [expr {$drop_via3_y - 0.19}] [expr {$x + $near_left + 0.3}] [expr {$near_top($column) + 0.15}]
+    } elseif {$lowest($column) ne ""} {
         set lane $lowest($column)
         set slot [expr {$x + $near_slot}]
         rect metal4 [expr {$x + $near_left}] [expr {$jog_y - 0.15}] [expr {$x + $near_left + 0.3}] [expr {$near_top($column) + 0.15}]
@@ -338,6 +367,20 @@ for {set column -$half_columns} {$column <= $half_columns} {incr column} {
         lappend landings($lane) $slot
     }
 }
+
+# middle lane down to its landing
+# The lane's own connector rises to the landing on metal 4; metal 2 meets it there through a short stack.
+set landing_x [expr {(4 * $middle_lane - 2 * ($lanes - 1)) * $column_pitch + $connector_slot}]
+set landing_y [bus_y $middle_lane]
+rect metal2 [expr {$landing_x - 0.15}] [expr {$landing_y + 1.39}] [expr {$landing_x + 0.15}] [expr {$middle_bus_y + 0.15}]
+set bus_ends [lsort -real [concat $middle_drops $landing_x]]
+rect metal2 [expr {[lindex $bus_ends 0] - 0.15}] [expr {$middle_bus_y - 0.15}] [expr {[lindex $bus_ends end] + 0.15}] [expr {$middle_bus_y + 0.15}]
+via2 $landing_x [expr {$landing_y + 1.58}]
+rect metal3 [expr {$landing_x - 0.21}] [expr {$landing_y + 0.79}] [expr {$landing_x + 0.21}] [expr {$landing_y + 1.77}]
+via3 $landing_x [expr {$landing_y + 1.0}]
+rect metal4 [expr {$landing_x - 0.2}] $landing_y [expr {$landing_x + 0.2}] [expr {$landing_y + 1.19}]
+rect metal3 [expr {$landing_x - 1.5}] [expr {$landing_y + 2.2}] [expr {$landing_x + 1.5}] $bar_bottom
+rect metal5 [expr {$landing_x - 1.3}] [expr {$landing_y - 0.8}] [expr {$landing_x + 1.3}] [expr {$landing_y + 0.8}]
 
 # lanes
 # Lane i sits under column 4i - 12 (for seven lanes), so that its ds connector drops through the free slot
