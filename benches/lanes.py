@@ -25,6 +25,12 @@ BISECTIONS = 5
 # the rail is held well below the reference while lane 3 calibrates, so a reference path that is open or on
 # the wrong lane moves the middle lane
 CALIBRATION_RAIL = 1.60
+# the thresholds bench also calibrates with the rail off and above the reference, and judges the worst
+CALIBRATION_RAILS = (0.0, 1.60, 1.90)
+# lanes at a code other than the swept one are bracketed from the swept thresholds and bisected to the
+# sweep's resolution
+NEAR_STEP = 0.004
+RESOLUTION = (SWEEP[1] - SWEEP[0]) / 2 ** BISECTIONS
 # mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
 MISMATCH_BRACKET = 0.016
 MISMATCH_BISECTIONS = 6
@@ -84,9 +90,9 @@ class LaneBench:
         die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
         return bits, die_rail
 
-    def calibrate(self):
+    def calibrate(self, rail=CALIBRATION_RAIL):
         def lane3_reads_one(code):
-            bits, _ = self.sample(CALIBRATION_RAIL, code, cal=True)
+            bits, _ = self.sample(rail, code, cal=True)
             return bits[MIDDLE] == 1
         return measure.search_code(lane3_reads_one)
 
@@ -104,7 +110,11 @@ class LaneBench:
 
 
 def run_thresholds(bench):
-    code = bench.calibrate()
+    """Calibration at each calibration rail, the bubble sweep at the 1.60 V code, and the lanes at every code found.
+
+    The lane thresholds depend on the code alone, so a code that two calibrations share is bisected once."""
+    codes = {rail: bench.calibrate(rail) for rail in CALIBRATION_RAILS}
+    code = codes[CALIBRATION_RAIL]
     rows = []
     for rail in SWEEP:
         bits, die_rail = bench.sample(rail, code)
@@ -115,7 +125,11 @@ def run_thresholds(bench):
         low, high = measure.bracket_from_sweep(SWEEP, [bits[lane] for _, bits in rows])
         low, high = widen(bench, lane, low, high, code)
         thresholds.append(bench.threshold(lane, low, high, code))
-    return code, bubbles, thresholds
+    by_code = {code: thresholds}
+    for other in sorted(set(codes.values()) - {code}):
+        by_code[other] = [bench.threshold_near(lane, other, thresholds[lane], NEAR_STEP, RESOLUTION)
+                          for lane in range(LANES)]
+    return codes, bubbles, by_code
 
 
 def widen(bench, lane, low, high, code, step=0.1):
@@ -183,8 +197,10 @@ def main():
     try:
         bench = LaneBench(folder)
         if args.mode == "thresholds":
-            code, bubbles, thresholds = run_thresholds(bench)
-            figures = measure.threshold_figures(thresholds, bench.vref)
+            codes, bubbles, by_code = run_thresholds(bench)
+            code = codes[CALIBRATION_RAIL]
+            figures = measure.threshold_figures(by_code[code], bench.vref)
+            figures.update(measure.calibration_figures(codes, by_code, bench.vref))
             figures["bubbles"] = bubbles
             figures["code"] = code
         else:

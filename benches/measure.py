@@ -119,6 +119,35 @@ def threshold_figures(thresholds, reference):
     return figures
 
 
+def calibration_figures(codes, thresholds_by_code, reference):
+    """The middle-lane and every-lane errors after each calibration, judged by the worst calibration.
+
+    codes maps each calibration rail (V) to its code, and thresholds_by_code each code to its seven lane
+    thresholds. Each calibration's code and signed errors are named after its rail in mV."""
+    if not codes:
+        raise MeasureError("no calibration")
+    figures = {}
+    worst_middle = worst_lane = None
+    for rail, code in sorted(codes.items()):
+        if not math.isfinite(rail) or code not in thresholds_by_code:
+            raise MeasureError(f"calibration at {rail} V gave code {code}, which has no thresholds")
+        found = threshold_figures(thresholds_by_code[code], reference)
+        name = f"cal_{round(rail * 1e3)}mv"
+        figures[f"{name}_code"] = code
+        figures[f"{name}_mid_error_signed_mv"] = found["mid_error_signed_mv"]
+        figures[f"{name}_lane_error_signed_mv"] = found["lane_error_signed_mv"]
+        if worst_middle is None or found["mid_error_mv"] > abs(worst_middle):
+            worst_middle = found["mid_error_signed_mv"]
+        if worst_lane is None or found["lane_error_mv"] > abs(worst_lane):
+            worst_lane = found["lane_error_signed_mv"]
+    figures["code_spread"] = max(codes.values()) - min(codes.values())
+    figures["mid_error_mv"] = abs(worst_middle)
+    figures["mid_error_signed_mv"] = worst_middle
+    figures["lane_error_mv"] = abs(worst_lane)
+    figures["lane_error_signed_mv"] = worst_lane
+    return figures
+
+
 STEP_V = 0.04
 
 

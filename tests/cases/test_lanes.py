@@ -49,3 +49,33 @@ def test_a_lane_that_never_flips_fails():
     offsets[2] = 1.0
     with pytest.raises(lanes.SimulationError):
         lanes.mismatch_threshold(FakeLanes(nominal_plus(offsets)), 2, 65)
+
+
+class CodedLanes(lanes.LaneBench):
+    """Lanes that move 3 mV down a code, and a middle lane that calibrates to a given code at each rail."""
+
+    def __init__(self, calibrated):
+        self.calibrated = calibrated
+        self.samples = 0
+
+    def sample(self, rail, code, cal=False):
+        self.samples += 1
+        if cal:
+            return [0, 0, 0, int(code > self.calibrated[rail]), 0, 0, 0], rail
+        flips = [nominal + 0.0021 - 0.003 * (code - 65) for nominal in measure.NOMINAL_V]
+        return [int(rail > flip) for flip in flips], rail
+
+
+def test_each_distinct_code_is_bisected_once():
+    bench = CodedLanes({0.0: 66, 1.60: 65, 1.90: 65})
+    codes, bubbles, by_code = lanes.run_thresholds(bench)
+    assert codes == {0.0: 66, 1.60: 65, 1.90: 65}
+    assert bubbles == 0
+    assert sorted(by_code) == [65, 66]
+    for code, thresholds in by_code.items():
+        for lane, found in enumerate(thresholds):
+            flip = measure.NOMINAL_V[lane] + 0.0021 - 0.003 * (code - 65)
+            assert abs(found - flip) <= lanes.RESOLUTION
+    calibrations = 3 * 7
+    swept = len(lanes.SWEEP) + lanes.LANES * lanes.BISECTIONS
+    assert bench.samples == calibrations + swept + lanes.LANES * (2 + 4)

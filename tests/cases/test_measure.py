@@ -87,6 +87,39 @@ def test_threshold_figures_are_magnitudes_in_both_signs():
         measure.threshold_figures(nominal[:6], 1.74)
 
 
+
+def test_calibrations_judged_by_the_worst_in_either_order():
+    nominal = list(measure.NOMINAL_V)
+    low = list(nominal)
+    low[3] = 1.74 - 0.0177
+    low[0] = nominal[0] - 0.004
+    high = list(nominal)
+    high[3] = 1.74 + 0.0058
+    high[6] = nominal[6] + 0.031
+    for first, second in ((70, 65), (65, 70)):
+        thresholds = {first: low, second: high}
+        codes = {0.0: first, 1.60: second, 1.90: second}
+        figures = measure.calibration_figures(codes, thresholds, 1.74)
+        assert figures["mid_error_mv"] == pytest.approx(17.7)
+        assert figures["mid_error_signed_mv"] == pytest.approx(-17.7)
+        assert figures["lane_error_mv"] == pytest.approx(31.0)
+        assert figures["lane_error_signed_mv"] == pytest.approx(31.0)
+        assert figures["cal_0mv_code"] == first
+        assert figures["cal_1900mv_code"] == second
+        assert figures["cal_0mv_mid_error_signed_mv"] == pytest.approx(-17.7)
+        assert figures["cal_1600mv_mid_error_signed_mv"] == pytest.approx(5.8)
+        assert figures["code_spread"] == 5
+
+
+def test_calibrations_reject_missing_input():
+    nominal = list(measure.NOMINAL_V)
+    with pytest.raises(MeasureError):
+        measure.calibration_figures({}, {65: nominal}, 1.74)
+    with pytest.raises(MeasureError):
+        measure.calibration_figures({0.0: 64, 1.60: 65}, {65: nominal}, 1.74)
+    with pytest.raises(MeasureError):
+        measure.calibration_figures({1.60: 65}, {65: nominal[:6]}, 1.74)
+
 def test_min_spacing():
     thresholds = [1.62, 1.66, 1.70, 1.74, 1.78, 1.82, 1.86]
     assert measure.min_spacing_mv(thresholds) == pytest.approx(40.0)
