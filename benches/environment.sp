@@ -8,9 +8,9 @@ vpin_vdd vdd_pin vdd 0
 * boundary cells run from their own supply, so their power is not the IP's
 vboundary vio 0 dc {vdd}
 
-* reference through its source impedance and pad
+* reference through the highest source impedance that the IP accepts, and its pad
 vreference vref_source 0 dc {vref}
-rreference vref_source vref_wire 10
+rreference vref_source vref_wire 1k
 lreference vref_wire vref_pad 2n
 cpad_vref vref_pad 0 1p
 vpin_vref vref_pad vref 0

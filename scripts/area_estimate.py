@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "cells/skimrail.spice"
 BLOCKS = ["delay_line", "lane_dff", "clock_buffers", "vref_decap"]
-DRAWN = {"sense_array": 11742.0}
+DRAWN = {"sense_array": 11989.0}
 
 # drawn footprint over device area, by kind of device
 FACTORS = {
@@ -17,6 +17,8 @@ FACTORS = {
     "mos_capacitor": 1.25,
     # the drawn array's site (5.3 by 2.4 um) over a 1.5 um unit's plate
     "mim": 5.3 * 2.4 / (1.5 * 1.5),
+    # a decoupling cell's plate drawn over its own gate, up to the gate's footprint
+    "mim_over_gate": 0.0,
 }
 MOS_MODELS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 MIM_MODELS = ("sky130_fd_pr__cap_mim_",)
@@ -104,6 +106,7 @@ def device_areas(name, subcircuits, stack=()):
         raise AreaError(f"subcircuit {name} contains itself")
     path, lines = subcircuits[name]
     areas = dict.fromkeys(FACTORS, 0.0)
+    own = {"gates": set(), "plates": set(), "gate_area": 0.0, "plate_area": 0.0, "other": False}
     for number, tokens in lines:
         element = tokens[0].lower()
         if element.startswith("c"):
@@ -120,14 +123,28 @@ def device_areas(name, subcircuits, stack=()):
             size = parameters(path, number, tokens, ["w", "l", "ad", "as"])
             kind = "mos_capacitor" if nodes[0] == nodes[2] == nodes[3] else "transistor"
             areas[kind] += size["w"] * size["l"] + size["ad"] + size["as"]
+            if kind == "mos_capacitor":
+                own["gates"].add(frozenset(nodes[:2]))
+                own["gate_area"] += size["w"] * size["l"] + size["ad"] + size["as"]
+            else:
+                own["other"] = True
         elif model.startswith(MIM_MODELS):
             size = parameters(path, number, tokens, ["w", "l"])
             areas["mim"] += size["w"] * size["l"]
+            own["plates"].add(frozenset(nodes))
+            own["plate_area"] += size["w"] * size["l"]
         elif model in subcircuits:
+            own["other"] = True
             for kind, area in device_areas(model, subcircuits, stack + (name,)).items():
                 areas[kind] += area
         else:
             raise AreaError(f"{path}:{number}: {tokens[0]} is a {model}, which the estimate does not know")
+    # a cell of nothing but gates and plates between the same two nets is a decoupling cell, whose plates
+    # are drawn above its gates
+    if not own["other"] and own["gates"] and own["gates"] == own["plates"] and len(own["gates"]) == 1:
+        stacked = min(own["plate_area"], own["gate_area"] * FACTORS["mos_capacitor"])
+        areas["mim"] -= stacked
+        areas["mim_over_gate"] += stacked
     return areas
 
 
@@ -175,10 +192,11 @@ def main():
 
     factors = ", ".join(f"{kind} {factor:.2f}" for kind, factor in FACTORS.items())
     print(f"factors: {factors}")
-    print("block count transistor_um2 mos_capacitor_um2 mim_um2 device_um2 estimate_um2")
+    print("block count transistor_um2 mos_capacitor_um2 mim_um2 mim_over_gate_um2 device_um2 estimate_um2")
     for row in rows:
         print(f"{row['block']} {row['count']} {row['transistor_um2']:.1f} {row['mos_capacitor_um2']:.1f} "
-              f"{row['mim_um2']:.1f} {row['device_um2']:.1f} {row['estimate_um2']:.0f}")
+              f"{row['mim_um2']:.1f} {row['mim_over_gate_um2']:.1f} {row['device_um2']:.1f} "
+              f"{row['estimate_um2']:.0f}")
     print(f"schematic_blocks_estimate_um2 = {sum(row['estimate_um2'] for row in rows):.0f}")
     for row in checks:
         drawn = DRAWN[row["block"]]

@@ -75,8 +75,41 @@ def test_project_blocks_are_all_placed_once_or_seven_times():
     rows = {row["block"]: row for row in area_estimate.estimate(area_estimate.CORE, area_estimate.BLOCKS)}
     assert rows["lane_dff"]["count"] == 7
     assert rows["delay_line"]["count"] == rows["clock_buffers"]["count"] == rows["vref_decap"]["count"] == 1
-    # 26 gates of 10 by 15 um
-    assert rows["vref_decap"]["mos_capacitor_um2"] == pytest.approx(26 * (150 + 5.8))
+    # 68 cells of a 10 by 15 um gate under a 12 by 12 um plate
+    assert rows["vref_decap"]["mos_capacitor_um2"] == pytest.approx(68 * (150 + 5.8))
+    assert rows["vref_decap"]["mim_over_gate_um2"] == pytest.approx(68 * 144)
+    assert rows["vref_decap"]["mim_um2"] == pytest.approx(0.0)
+    assert rows["vref_decap"]["estimate_um2"] == pytest.approx(68 * (150 + 5.8) * FACTORS["mos_capacitor"])
+
+
+DECAP = """.subckt block a b vdd vss
+xgate vss b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=1 as=1 pd=22 ps=22
+xplate b vss sky130_fd_pr__cap_mim_m3_1 w=PLATE l=10
+.ends block
+"""
+
+
+def test_a_decoupling_plate_over_its_gate_adds_no_area(tmp_path):
+    block = DECAP.replace("PLATE", "10")
+    [row] = area_estimate.estimate(write_cells(tmp_path, block=block), ["block"], core="top")
+    assert row["mim_over_gate_um2"] == pytest.approx(2 * 100.0)
+    assert row["mim_um2"] == pytest.approx(0.0)
+    assert row["estimate_um2"] == pytest.approx(2 * 102.0 * FACTORS["mos_capacitor"])
+
+
+def test_a_plate_beyond_the_gate_footprint_counts_the_excess(tmp_path):
+    block = DECAP.replace("PLATE", "20")
+    [row] = area_estimate.estimate(write_cells(tmp_path, block=block), ["block"], core="top")
+    stacked = 102.0 * FACTORS["mos_capacitor"]
+    assert row["mim_over_gate_um2"] == pytest.approx(2 * stacked)
+    assert row["mim_um2"] == pytest.approx(2 * (200.0 - stacked))
+
+
+def test_a_plate_on_other_nets_is_not_over_the_gate(tmp_path):
+    block = DECAP.replace("PLATE", "10").replace("xplate b vss", "xplate a vss")
+    [row] = area_estimate.estimate(write_cells(tmp_path, block=block), ["block"], core="top")
+    assert row["mim_over_gate_um2"] == 0
+    assert row["mim_um2"] == pytest.approx(2 * 100.0)
 
 
 def test_missing_block_file_fails(tmp_path):
