@@ -27,9 +27,10 @@ BISECTIONS = 5
 CALIBRATION_RAIL = 1.60
 # the thresholds bench also calibrates with the rail off and above the reference, and judges the worst
 CALIBRATION_RAILS = (0.0, 1.60, 1.90)
-# lanes at a code other than the swept one are bracketed from the swept thresholds and bisected to the
-# sweep's resolution
+# lanes at a code other than the swept one are bracketed from the swept thresholds, moved by the shift of the
+# lanes already found there, and bisected to the sweep's resolution
 NEAR_STEP = 0.004
+NEAR_STEP_AFTER_FIRST = 0.002
 RESOLUTION = (SWEEP[1] - SWEEP[0]) / 2 ** BISECTIONS
 # mismatch: lanes bracketed 16 mV either side of nominal, then bisected to 0.5 mV
 MISMATCH_BRACKET = 0.016
@@ -127,8 +128,12 @@ def run_thresholds(bench):
         thresholds.append(bench.threshold(lane, low, high, code))
     by_code = {code: thresholds}
     for other in sorted(set(codes.values()) - {code}):
-        by_code[other] = [bench.threshold_near(lane, other, thresholds[lane], NEAR_STEP, RESOLUTION)
-                          for lane in range(LANES)]
+        found = {}
+        for lane in [MIDDLE] + [lane for lane in range(LANES) if lane != MIDDLE]:
+            shift = sum(found[done] - thresholds[done] for done in found) / len(found) if found else 0.0
+            step = NEAR_STEP_AFTER_FIRST if found else NEAR_STEP
+            found[lane] = bench.threshold_near(lane, other, thresholds[lane] + shift, step, RESOLUTION)
+        by_code[other] = [found[lane] for lane in range(LANES)]
     return codes, bubbles, by_code
 
 

@@ -78,4 +78,15 @@ def test_each_distinct_code_is_bisected_once():
             assert abs(found - flip) <= lanes.RESOLUTION
     calibrations = 3 * 7
     swept = len(lanes.SWEEP) + lanes.LANES * lanes.BISECTIONS
-    assert bench.samples == calibrations + swept + lanes.LANES * (2 + 4)
+    # lane 3 first from a 4 mV step, the others from the shift it showed and a 2 mV step
+    assert bench.samples == calibrations + swept + (2 + 4) + (lanes.LANES - 1) * (2 + 3)
+
+
+def test_lanes_far_from_the_swept_code_are_still_found():
+    bench = CodedLanes({0.0: 69, 1.60: 65, 1.90: 64})
+    codes, _, by_code = lanes.run_thresholds(bench)
+    assert sorted(by_code) == [64, 65, 69]
+    for code, thresholds in by_code.items():
+        for lane, found in enumerate(thresholds):
+            flip = measure.NOMINAL_V[lane] + 0.0021 - 0.003 * (code - 65)
+            assert abs(found - flip) <= lanes.RESOLUTION
