@@ -70,7 +70,8 @@ and fast silicon at 100 C and 1.71 V at code 57 with 2.34 mV.
 `cells/sense_array_lanes.tsv`, which `scripts/gen_sense_array.py` also reads to write the schematic. The MIM
 units sit in a common-centroid grid of 25 by 13 sites with a ring of dummies on one `vss` bottom plate. Every
 lane's units are point-symmetric about the centre, and lane 3 has the centre column and columns of its own.
-The `ds` lines run on metal 4 down to buses on metal 5, with lane 3's bus first behind a `vss` shield. Each
+The `ds` lines run on metal 4 down to buses on metal 5. Lane 3's columns are walled in by `vss` on metal 4,
+and `ds3` runs on metal 2 under the plate's metal 3 to a landing of its own behind a `vss` shield. Each
 lane's sense PMOS and header pair share an n-well on its `vs`, lane 3's two headers are mirror images, and the
 outer lanes' reference headers are dummies on their own `vs`. `signoff run signoff/sense_array.toml` gave no
 DRC violation, an LVS match and an area of 11742 um2, and its planted fault (a lane 3 unit left open) was
@@ -78,7 +79,7 @@ caught by LVS.
 
 | Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| 1.5 um units | 18 | 22 | 25 | 27 | 33 | 37 | 40 |
+| 1.5 um units | 18 | 22 | 25 | 26 | 33 | 37 | 40 |
 | 1.0 um trim unit on `ds` | no | no | yes | yes | yes | no | yes |
 
 ![sense array layout](doc/sense_array.png)

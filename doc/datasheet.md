@@ -45,7 +45,7 @@ separate supply at the level of `vdd`, and the logic's power is not counted in a
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.71 V to 1.89 V | clean supply and ground |
 | `vmon` | analog input | 1.60 V to 1.90 V | monitored core rail, which powers the lanes |
-| `vref` | analog input | 1.74 V | calibration reference, decoupled on chip by 30.6 pF at tt (`make vref-decap-typ`, schematic) |
+| `vref` | analog input | 1.74 V | calibration reference from a source of at most 1 kohm, decoupled on chip (see Reference input) |
 | `clk_pad` | input | 10 MHz, `vss` to `vdd` | clock from the pad |
 | `clk` | output | `vdd` | buffered clock to the logic, sized for about 100 fF of clock pins |
 | `launch` | input | high | from the logic, high for cycle 0 of each sample |
@@ -83,6 +83,7 @@ separate supply at the level of `vdd`, and the logic's power is not counted in a
 | clean supply `vdd` | 1.71 | 1.80 | 1.89 | V |
 | monitored rail `vmon` | 1.60 | | 1.90 | V |
 | reference `vref` | | 1.74 | | V |
+| source impedance of `vref` | | | 1 | kohm |
 | clock at `clk_pad` | | 10 | | MHz |
 | sample rate | | 1 | | MS/s |
 | temperature | 0 | 27 | 100 | C |
@@ -96,8 +97,28 @@ The figures below are given at the three corners of the specification.
 | ff_hot | fast | 1.89 V | 100 C | low | 1.74 V |
 
 The benches drive the macro as a board would. The clock comes from a 50 ohm source with 1 ns edges into 1 pF
-of pad, the reference from a 10 ohm source through 2 nH, and the rail through 0.1 ohm and 1 nH of package into
+of pad, the reference from a 1 kohm source through 2 nH into 1 pF of pad, and the rail through 0.1 ohm and 1 nH of package into
 2 nF of rail decoupling. The clean supply is fed through 0.5 ohm.
+
+### Reference input
+
+`vref` feeds lane 3 only while `cal` is high. In each calibration sample lane 3 charges its `ds` node from
+`vref`, about 0.15 pC, and the on-chip decoupling supplies that charge while the source refills it between
+samples. The macro accepts a reference source of up to 1 kohm, and the benches feed `vref` through exactly
+1 kohm, 2 nH and 1 pF of pad.
+
+The decoupling is 68 cells of a 10 um by 15 um nfet gate in inversion under a 12 um by 12 um MIM plate
+(`cells/vref_decap.spice`, schematic). The plates sit over the gates, so they add capacitance and no area.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| decoupling at 1 MHz | 100.2 pF | 103.0 pF | 97.4 pF | `make vref-decap-typ` (`BLOCK_CORNER=CORNER`) |
+| middle lane error, worst of the three calibration rails | 6.03 mV | 4.84 mV | 11.16 mV | `signoff sim signoff/skimrail.toml thresholds --corner CORNER` |
+| middle lane error with the decoupling left out | 47.47 mV | | | the same, with `tests/faults/vref_decap_left_out.patch` applied |
+
+The source and the decoupling settle with a time constant of 100 ns, so `vref` must be present for at least
+1 us before reset is released. Between samples the pin carries at most 150 nA (the `reference_load` row),
+which moves `vref` by at most 0.15 mV across 1 kohm.
 
 ## Operation
 
@@ -212,8 +233,10 @@ is given at tt only.
 | lane threshold drift with `vdd`, code 64 held, lanes 0 to 6 (model) | none | 0.76, 0.81, 0.85, 0.89, 0.94, 0.99, 1.04 mV per mV | | | D |
 | lane threshold drift with temperature, code 64 held, lanes 0 to 6 (model) | none | -0.19, -0.11, -0.02, 0.05, 0.14, 0.24, 0.33 mV per C | | | D |
 
-The thresholds bench calibrates with the rail held at 1.60 V, so that a reference path that is open or on the
-wrong lane moves the middle lane. The system bench, whose rail sits at 1.80 V during calibration, ends two or
+The thresholds bench calibrates three times, with the rail held at 0 V, 1.60 V and 1.90 V, so that a reference
+path that is open or on the wrong lane moves the middle lane, and its middle lane and worst lane errors are the
+worst of the three calibrations. The lane thresholds in the table are those at the code of the calibration at
+1.60 V, at which the rail is also swept for bubbles. The system bench, whose rail sits at 1.80 V during calibration, ends two or
 three codes lower. The transition width comes from the model, which divides the `.noise` estimate of the
 timing noise of the sense edges, the delay line and the flip-flop (run N gives 1.6 ps to 2.0 ps, 3.1 ps and
 1.4 ps at tt) by each lane's threshold slope at its own threshold. The widest lane is lane 6 in the model bench. Run N takes
@@ -325,13 +348,13 @@ which lie beyond the operating conditions, with a 5 % derate on cells and nets.
 
 | Block | Area | Specification's limit | Run |
 |---|---|---|---|
-| sense array | 11742 um^2 | none | A |
+| sense array | 11989 um^2 | none | A |
 | logic `skimrail_logic`, core area | 5237.5 um^2 | none | F |
 | delay line | 1153 um^2 | none | E |
 | lane flip-flops, seven | 608 um^2 | none | E |
 | clock buffers | 129 um^2 | none | E |
-| reference decoupling | 5064 um^2 | none | E |
-| total | about 23900 um^2 | none | |
+| reference decoupling | 13243 um^2 | none | E |
+| total | about 32400 um^2 | none | |
 
 The total adds a drawn, a routed and four estimated figures. The flip-flops, delay line, clock buffers and
 reference decoupling are not drawn. Their areas are estimated by `scripts/area_estimate.py` from the device
@@ -343,11 +366,13 @@ plate area of each MIM capacitor, multiplied by an assumed factor for each kind 
 | transistor | 4 | wells, taps, contacts and local wiring around devices of a few um^2 |
 | MOS capacitor (drain, source and body on one net) | 1.25 | one large gate with its contact ring and a tap |
 | MIM capacitor | 5.65 | the drawn array's site of 5.3 um by 2.4 um over a 1.5 um unit's plate |
+| MIM plate over its own gate in a decoupling cell | 0 | drawn above the gate, up to the gate's footprint |
 
-The MIM units are counted beside the transistors, although they could sit above them. Applied to the sense
-array's schematic, the same estimate gives 4340 um^2 against the 11742 um^2 drawn. The drawn array also
-carries a ring of dummy units, the `ds` buses with a shield and an n-well for each lane, which the estimate
-does not count, so the estimate of the four schematic blocks is likely to be low as well.
+A cell that holds nothing but gates and plates between the same two nets is counted as a decoupling cell,
+whose plates sit above its gates. Other MIM units are counted beside the transistors, although they could sit
+above them. Applied to the sense array's schematic, the same estimate gives 4314 um^2 against the 11989 um^2
+drawn. The drawn array also carries a ring of dummy units, the `ds` buses, lane 3's walls and an n-well for
+each lane, which the estimate does not count, so the estimate of the four schematic blocks is likely to be low as well.
 
 ## Layout
 
@@ -355,5 +380,8 @@ does not count, so the estimate of the four schematic blocks is likely to be low
 
 The sense array is drawn in Magic from the kit's device generators. Its MIM units sit in a common-centroid grid
 of 25 by 13 sites with a ring of dummies on one `vss` bottom plate, and every lane's units are point-symmetric
-about the centre. `signoff run signoff/sense_array.toml` gave no DRC violation and an LVS match. The picture
-is made from the built GDS by `make layout-png`.
+about the centre. Lane 3's columns are walled in by `vss` on metal 4, and `ds3` leaves the array on metal 2
+under the bottom plate's metal 3, so that no wire of another lane runs beside or across it. The extraction
+(`signoff extract signoff/sense_array.toml`) puts 0.64 fF between `ds3` and the six other `ds` nets.
+`signoff run signoff/sense_array.toml` gave no DRC violation and an LVS match. The picture is made from the
+built GDS by `make layout-png`.

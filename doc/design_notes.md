@@ -218,3 +218,54 @@ A third whole `.ci/run` on unchanged benches took 30 min 52 s against 28 min 37 
 because the system runs start only once the thresholds and mismatch runs hold the cores. The mismatch bench
 now samples a bracket's ends only when every bisection step read alike, which gives the same thresholds at 42
 samples a seed instead of 56, and the next run took 25 min 28 s.
+
+## Calibration: Lane 3 coupled to the other lanes in the drawn array
+
+The calibrated code followed the rail that was present during calibration: 70, 65, 62 and 61 with the rail at
+0, 1.60, 1.80 and 1.90 V (lane bench at tt), and after a calibration with the rail off the middle lane sat
+17.7 mV below the reference. `ds3` carried 7.85 fF to the six other `ds` nets in the extracted array, about 5 %
+of its load, mostly where the other lanes' metal 4 tracks ran under its metal 5 bus and where its own connector
+ran under theirs. When the other lanes rose they helped `ds3` along, so lane 3 calibrated faster with the rail
+up. Quieting the other lanes during calibration would have left the same help in every normal sample.
+
+Lane 3's columns now have continuous `vss` walls on metal 4 on both sides, and `ds3` leaves the array on
+metal 2 beneath the plate's metal 3 bar and a metal 3 cover, down to a landing of its own below every other
+bus, so that nothing of another lane crosses it. `signoff extract signoff/sense_array.toml` gives 0.64 fF from
+`ds3` to the other `ds` nets (0.20 fF to `ds0` at most) and 40.7 fF from `ds3` to `vss` against 31.3 fF before.
+The added wire load made lane 3 slower than the others: with 27 units and the trim unit the thresholds bench
+at tt (then with the 10 ohm reference) put lanes 4 and 5 at 16.4 mV and 14.8 mV below nominal, and with 25
+units and no trim unit every other lane 16 mV to 20 mV above, so the lane table now gives lane 3 26 units and
+the trim unit. No other lane moved.
+
+With the walls the thresholds bench calibrates at codes 68, 66 and 66 with the rail at 0, 1.60 and 1.90 V at
+tt, at 18, 17 and 16 at ss_cold, and at 118, 115 and 114 at ff_hot. The codes with the rail up agree within
+one, and the rail-off code comes from the shared `p` line rather than from the array's wiring. With the rail
+at 0 V the other lanes' `vs` nodes are driven by nothing, so the falling `p` edge pulls them to about -0.89 V
+through their 19 um^2 sense gates, and they recover over several nanoseconds. `p` settles a few millivolts
+higher meanwhile, which gives lane 3 less drive. In one calibration sample at code 69 at tt, `ds3` reached 0.8
+V 52 ps later with the rail at 0 V than at 1.60 V on the extracted array with every coupling capacitance
+removed, `vs0` was still at -0.67 V at 8.5 ns, and 20 pF added on each other lane's `vs` did not remove the
+difference. These runs used the lane bench's deck outside sign-off. The rail-off case costs the middle lane
+6.0 mV at tt and 11.2 mV at ff_hot, against 0.2 mV and 3.3 mV after a calibration with the rail at 1.60 V, and
+it leaves normal samples alone because the rail is then present. It is not mended. The candidates are a `p`
+driver that holds `p` against that current and a path that keeps each lane's `vs` near ground with the rail
+off, and neither was tried. The netlists carry no diode from an n-well to the substrate, which in silicon
+would hold `vs` nearer ground than the simulated -0.89 V.
+
+## Reference: Decoupling that no row could see
+
+The benches fed `vref` from 10 ohm, which refills lane 3's charge within about 1 ns, so the 30 pF of reference
+decoupling showed in no row. In the review of the drawn array the middle lane at tt read 3.9 mV with it and
+3.0 mV without it. The specification has the reference decoupled on chip, so the macro now accepts a reference
+source of up to 1 kohm, and the lane, system, model and reference load benches feed `vref` through 1 kohm.
+Accepting only a stiff source and dropping the decoupling would save its area, but it would leave the
+reference undecoupled against the specification and put the burden of a sub-nanosecond source on the board.
+
+With lane 3 walled in, one calibration with the rail at 1.60 V and a bisection of lane 3 (the lane bench's
+deck outside sign-off, tt) put lane 3 at +1.3 mV from the reference with 10 ohm and 30 pF, at -3.3 mV with
+1 kohm and 30 pF, and at -42.3 mV with 1 kohm and no decoupling. The decoupling is now 100 pF at tt
+(`make vref-decap-typ`), 68 cells of a 10 um by 15 um nfet gate under a 12 um by 12 um MIM plate. The plates
+sit over the gates, so the estimate is 13243 um^2 against about 16550 um^2 for the same capacitance in gates
+alone. The planted fault `tests/faults/vref_decap_left_out.patch` leaves the decoupling out of the core, and
+the thresholds bench at tt then gave a middle lane error of 47.47 mV (codes 85, 83 and 83), against 6.03 mV
+with it.
