@@ -111,7 +111,7 @@ class LaneBench:
 
 
 def run_thresholds(bench):
-    """Calibration at each calibration rail, the bubble sweep at the 1.60 V code, and the lanes at every code found.
+    """A calibration at each rail, the bubble sweep at the 1.60 V code, and the lanes at every code found.
 
     The lane thresholds depend on the code alone, so a code that two calibrations share is bisected once."""
     codes = {rail: bench.calibrate(rail) for rail in CALIBRATION_RAILS}
