@@ -134,7 +134,8 @@ averages the `vref` pin current over a short idle transient. The worst case at e
 the rail at 1.90 V, where lane 3's off monitor header, its gate at `vdd`, leaks from the rail once the rail is
 above the clean supply. Before the outer lanes' reference headers became dummies, the same bench gave 2.85 uA
 at ff_hot with the rail at 1.60 V (schematic), which the review found. The row's limit of 150 nA sits above
-the 100 nA target because ff_hot reaches about 105 nA, which moves a 10 ohm reference by about 1 uV.
+the 100 nA target because ff_hot reaches about 105 nA, which moves `vref` by about 0.11 mV across a 1 kohm
+source.
 
 ### Lane and system benches
 

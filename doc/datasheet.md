@@ -284,7 +284,7 @@ after calibration, measured at the macro's own pins.
 The specification states power at typical only. A negative figure means that the pin returns current to its
 source. The worst `vref` current flows with `cal` high and the rail at 1.90 V, where lane 3's monitor header,
 which is off, leaks from the rail into the reference once the rail is above the clean supply. At ff_hot
-107.6 nA moves a 10 ohm reference by about 1 uV.
+107.6 nA moves `vref` by about 0.11 mV across the 1 kohm source.
 
 ![power by block and by pin at tt](power_by_block.png)
 
