@@ -74,7 +74,7 @@ The `ds` lines run on metal 4 down to buses on metal 5. Lane 3's columns are wal
 and `ds3` runs on metal 2 under the plate's metal 3 to a landing of its own behind a `vss` shield. Each
 lane's sense PMOS and header pair share an n-well on its `vs`, lane 3's two headers are mirror images, and the
 outer lanes' reference headers are dummies on their own `vs`. `signoff run signoff/sense_array.toml` gave no
-DRC violation, an LVS match and an area of 11742 um2, and its planted fault (a lane 3 unit left open) was
+DRC violation, an LVS match and an area of 11989 um2, and its planted fault (a lane 3 unit left open) was
 caught by LVS.
 
 | Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
