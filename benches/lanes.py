@@ -29,10 +29,17 @@ BISECTIONS = 5
 # the rail is held well below the reference while lane 3 calibrates, so a reference path that is open or on
 # the wrong lane moves the middle lane
 CALIBRATION_RAIL = 1.60
-# fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical,
-# and the lane thresholds that it finds there
-TYPICAL_CODE = 65
-TYPICAL_THRESHOLDS = [1.6295, 1.6683, 1.7048, 1.7361, 1.7748, 1.8173, 1.8589]
+# the thresholds bench also calibrates with the rail off and above the reference, and judges the worst
+CALIBRATION_RAILS = (0.0, 1.60, 1.90)
+# lanes at a code other than the swept one are bracketed from the swept thresholds, moved by the shift of the
+# lanes already found there, and bisected to the sweep's resolution
+NEAR_STEP = 0.004
+NEAR_STEP_AFTER_FIRST = 0.002
+RESOLUTION = (SWEEP[1] - SWEEP[0]) / 2 ** BISECTIONS
+# fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical with
+# the rail at 1.60 V, and the lane thresholds that it finds there
+TYPICAL_CODE = 66
+TYPICAL_THRESHOLDS = [1.6255, 1.6655, 1.7017, 1.7398, 1.7717, 1.8145, 1.8627]
 # mismatch: each lane bracketed about 4 sigma (3 mV at typical) either side of its typical threshold, then
 # bisected to 0.75 mV
 MISMATCH_BRACKET = 0.012
@@ -104,9 +111,9 @@ class LaneBench:
         die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
         return bits, die_rail
 
-    def calibrate(self):
+    def calibrate(self, rail=CALIBRATION_RAIL):
         def lane3_reads_one(code):
-            bits, _ = self.sample(CALIBRATION_RAIL, code, cal=True)
+            bits, _ = self.sample(rail, code, cal=True)
             return bits[MIDDLE] == 1
         return measure.search_code(lane3_reads_one)
 
@@ -124,7 +131,11 @@ class LaneBench:
 
 
 def run_thresholds(bench):
-    code = bench.calibrate()
+    """A calibration at each rail, the bubble sweep at the 1.60 V code, and the lanes at every code found.
+
+    The lane thresholds depend on the code alone, so a code that two calibrations share is bisected once."""
+    codes = {rail: bench.calibrate(rail) for rail in CALIBRATION_RAILS}
+    code = codes[CALIBRATION_RAIL]
     rows = []
     for rail in SWEEP:
         bits, die_rail = bench.sample(rail, code)
@@ -135,7 +146,15 @@ def run_thresholds(bench):
         low, high = measure.bracket_from_sweep(SWEEP, [bits[lane] for _, bits in rows])
         low, high = widen(bench, lane, low, high, code)
         thresholds.append(bench.threshold(lane, low, high, code))
-    return code, bubbles, thresholds
+    by_code = {code: thresholds}
+    for other in sorted(set(codes.values()) - {code}):
+        found = {}
+        for lane in [MIDDLE] + [lane for lane in range(LANES) if lane != MIDDLE]:
+            shift = sum(found[done] - thresholds[done] for done in found) / len(found) if found else 0.0
+            step = NEAR_STEP_AFTER_FIRST if found else NEAR_STEP
+            found[lane] = bench.threshold_near(lane, other, thresholds[lane] + shift, step, RESOLUTION)
+        by_code[other] = [found[lane] for lane in range(LANES)]
+    return codes, bubbles, by_code
 
 
 def widen(bench, lane, low, high, code, step=0.1):
@@ -210,8 +229,10 @@ def main():
     try:
         bench = LaneBench(folder)
         if args.mode == "thresholds":
-            code, bubbles, thresholds = run_thresholds(bench)
-            figures = measure.threshold_figures(thresholds, bench.vref)
+            codes, bubbles, by_code = run_thresholds(bench)
+            code = codes[CALIBRATION_RAIL]
+            figures = measure.threshold_figures(by_code[code], bench.vref)
+            figures.update(measure.calibration_figures(codes, by_code, bench.vref))
             figures["bubbles"] = bubbles
             figures["code"] = code
         else:

@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
 
 import lanes  # noqa: E402
+import measure  # noqa: E402
 
 
 class FakeLanes(lanes.LaneBench):
@@ -116,3 +117,44 @@ def test_cp_high_before_the_launch_runs_the_whole_sample():
     assert not any(line.startswith("stop when time") for line in bench.spice.commands)
     reads = [time for name, time in bench.spice.read_at if name.startswith("v(q")]
     assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
+
+
+class CodedLanes(lanes.LaneBench):
+    """Lanes that move 3 mV down a code, and a middle lane that calibrates to a given code at each rail."""
+
+    def __init__(self, calibrated):
+        self.calibrated = calibrated
+        self.samples = 0
+
+    def sample(self, rail, code, cal=False):
+        self.samples += 1
+        if cal:
+            return [0, 0, 0, int(code > self.calibrated[rail]), 0, 0, 0], rail
+        flips = [nominal + 0.0021 - 0.003 * (code - 65) for nominal in measure.NOMINAL_V]
+        return [int(rail > flip) for flip in flips], rail
+
+
+def test_each_distinct_code_is_bisected_once():
+    bench = CodedLanes({0.0: 66, 1.60: 65, 1.90: 65})
+    codes, bubbles, by_code = lanes.run_thresholds(bench)
+    assert codes == {0.0: 66, 1.60: 65, 1.90: 65}
+    assert bubbles == 0
+    assert sorted(by_code) == [65, 66]
+    for code, thresholds in by_code.items():
+        for lane, found in enumerate(thresholds):
+            flip = measure.NOMINAL_V[lane] + 0.0021 - 0.003 * (code - 65)
+            assert abs(found - flip) <= lanes.RESOLUTION
+    calibrations = 3 * 7
+    swept = len(lanes.SWEEP) + lanes.LANES * lanes.BISECTIONS
+    # lane 3 first from a 4 mV step, the others from the shift it showed and a 2 mV step
+    assert bench.samples == calibrations + swept + (2 + 4) + (lanes.LANES - 1) * (2 + 3)
+
+
+def test_lanes_far_from_the_swept_code_are_still_found():
+    bench = CodedLanes({0.0: 69, 1.60: 65, 1.90: 64})
+    codes, _, by_code = lanes.run_thresholds(bench)
+    assert sorted(by_code) == [64, 65, 69]
+    for code, thresholds in by_code.items():
+        for lane, found in enumerate(thresholds):
+            flip = measure.NOMINAL_V[lane] + 0.0021 - 0.003 * (code - 65)
+            assert abs(found - flip) <= lanes.RESOLUTION

@@ -72,15 +72,16 @@ array gave 12.97 mV and 16.09 mV with no bubble at either crossing, and the same
 `cells/sense_array_lanes.tsv`, which `scripts/gen_sense_array.py` also reads to write the schematic. The MIM
 units sit in a common-centroid grid of 25 by 13 sites with a ring of dummies on one `vss` bottom plate. Every
 lane's units are point-symmetric about the centre, and lane 3 has the centre column and columns of its own.
-The `ds` lines run on metal 4 down to buses on metal 5, with lane 3's bus first behind a `vss` shield. Each
+The `ds` lines run on metal 4 down to buses on metal 5. Lane 3's columns are walled in by `vss` on metal 4,
+and `ds3` runs on metal 2 under the plate's metal 3 to a landing of its own behind a `vss` shield. Each
 lane's sense PMOS and header pair share an n-well on its `vs`, lane 3's two headers are mirror images, and the
 outer lanes' reference headers are dummies on their own `vs`. `signoff run signoff/sense_array.toml` gave no
-DRC violation, an LVS match and an area of 11742 um2, and its planted fault (a lane 3 unit left open) was
+DRC violation, an LVS match and an area of 11989 um2, and its planted fault (a lane 3 unit left open) was
 caught by LVS.
 
 | Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| 1.5 um units | 18 | 22 | 25 | 27 | 33 | 37 | 40 |
+| 1.5 um units | 18 | 22 | 25 | 26 | 33 | 37 | 40 |
 | 1.0 um trim unit on `ds` | no | no | yes | yes | yes | no | yes |
 
 ![sense array layout](doc/sense_array.png)
@@ -146,7 +147,8 @@ averages the `vref` pin current over a short idle transient. The worst case at e
 the rail at 1.90 V, where lane 3's off monitor header, its gate at `vdd`, leaks from the rail once the rail is
 above the clean supply. Before the outer lanes' reference headers became dummies, the same bench gave 2.85 uA
 at ff_hot with the rail at 1.60 V (schematic), which the review found. The row's limit of 150 nA sits above
-the 100 nA target because ff_hot reaches about 105 nA, which moves a 10 ohm reference by about 1 uV.
+the 100 nA target because ff_hot reaches about 105 nA, which moves `vref` by about 0.11 mV across a 1 kohm
+source.
 
 ### Lane and system benches
 
