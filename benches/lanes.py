@@ -104,10 +104,15 @@ class LaneBench:
             end = self.spice.vector("time")[-1]
         self.spice.command("delete all")
         self.samples += 1
-        bits = []
-        for lane in range(LANES):
-            level = self.spice.value_at(f"v(q{lane})", end)
-            bits.append(measure.logic_level(level, self.vdd))
+        levels = [self.spice.value_at(f"v(q{lane})", end) for lane in range(LANES)]
+
+        # a lane that the bisection put at its threshold can still be resolving, most of all at ss_cold, so
+        # the run then goes on to the end of the sample as before and is read there
+        if end < STOP_NS * 1e-9 - 1e-12 and any(0.3 * self.vdd <= level <= 0.7 * self.vdd for level in levels):
+            self.spice.command("resume")
+            end = self.spice.vector("time")[-1]
+            levels = [self.spice.value_at(f"v(q{lane})", end) for lane in range(LANES)]
+        bits = [measure.logic_level(level, self.vdd) for level in levels]
         die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
         return bits, die_rail
 

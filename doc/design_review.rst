@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading it against the specification
 the sign-off manual, and by hand calculation. Each finding below is a failing case that the plan had, the fix
 taken, and the test or run that now covers it. R8 and R9 came from a second reading of the plan and were
 checked against the circuit as built. R10 to R14 came from a review of the first whole circuit on transistors,
-made by reading every cell, bench and measurement and by simulating a sense event at typical.
+made by reading every cell, bench and measurement and by simulating a sense event at typical. R16 to R22 came
+from a review of the landing with the drawn array, the model and the logic, each shown by a run on the landed
+netlists, and R23 to R27 from a review of the plan for the work beyond the specification, by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +152,110 @@ made by reading every cell, bench and measurement and by simulating a sense even
      - ``make model-drift`` (model, tt) with two lane bench points on transistors: lane 3 at ``vdd`` = 1.89 V
        read 1820.8 mV against the model's 1817.0 mV. Recalibration without reset is checked by the logic
        bench. Open as a condition of use.
+   * - R16
+     - After calibration the thresholds follow the clean supply at 0.76 to 1.04 mV per mV with the code held.
+       At ss_cold the middle lane sits 4.8 mV from the reference and leaves its 15 mV once ``vdd`` falls by
+       about 11 mV, and a recalibration request (R15) cannot help against supply noise at the sample.
+     - high
+     - Starving legs whose common source is regulated from ``vref`` (R23), a tracking mode in the logic, and the
+       clean-supply tolerance after calibration stated in the datasheet.
+     - Rows supply_rejection and tracking_recovery, tracking cases in the logic bench and a planted fault in the
+       tracking logic, none built yet. Open, with R15 standing as a condition of use.
+   * - R17
+     - Lane 3's two headers shared one n-well on ``vs``. With the rail at 0 V the ``vref`` pin sourced 272 uA
+       into the dead rail after calibration, and with ``vref`` at 0 V during calibration the rail drove 375 uA
+       into the reference pin.
+     - high
+     - Each header sits in an n-well of its own, which a cross-coupled pair of small hvt devices switches to
+       the higher of the header's two terminals, drawn alike in both headers of every lane. The sense device
+       keeps its well on ``vs``. The headers are hvt, eight fingers of 6 um, about 80 ohm on at tt.
+     - ``reference_load`` bench at every corner with the rail at 0 V, 1.2 V and 1.60 V to 1.90 V, ``vref`` at
+       1.74 V and 0 V, ``vdd`` at the corner's level, 1.71 V, 1.89 V and 0 V, both ``cal`` states. Rows
+       reference_pin_current (100 nA), missing_reference_current and supply_off_current (1 uA each), figures
+       in the README. With the rail at 0 V and ``vref`` up the pin carries at most 1.48 nA (ff_hot). Met.
+   * - R18
+     - The reference-current row sat at 150 nA, just above its ff_hot figure, and its corners missed the worst
+       case: fast silicon, 100 C, 1.71 V and the rail at 1.90 V gave 982 nA through the off monitor header,
+       whose gate at ``vdd`` had 0.19 V of drive.
+     - medium
+     - hvt headers, whose leakage at 0.19 V of drive stays in the nanoamps. The 150 nA row is replaced by one
+       at 100 nA (about 1 mV at a 10 kohm source), and the bench runs the clean supply at 1.71 V and 1.89 V at
+       every corner, so ff_hot covers the crossing.
+     - reference_pin_current in ``reference_load``: 9.50 nA at ff_hot with ``vdd`` at 1.71 V, the rail at
+       1.90 V and ``cal`` low. Met.
+   * - R19
+     - The calibrated code followed the rail present during calibration (70, 65, 62 and 61 at 0, 1.60, 1.80 and
+       1.90 V, tt), and after a calibration with the rail off the middle lane sat 17.7 mV from the reference.
+       The extracted array put 7.8 fF between ``ds3`` and the other six ``ds`` nets.
+     - high
+     - Lane 3's columns are walled in by ``vss`` on metal 4, and ``ds3`` leaves the array on metal 2 under the
+       plate to a landing of its own behind the shield, so no wire of another lane runs beside or across it
+       (0.64 fF to the other ``ds`` nets). Lane 3 takes 26 units and the trim unit for the added wire load. The
+       thresholds bench calibrates at 0 V, 1.60 V and 1.90 V and judges the worst.
+     - middle_lane_error and lane_error as the worst of the three calibrations, at every corner on the
+       extracted array (README). The codes with the rail up agree within one. With the rail off the code still
+       comes out 1 to 3 codes higher (68, 66, 66 at tt; 118, 115, 114 at ff_hot), from the floating ``vs``
+       nodes of the other lanes that the falling ``p`` edge pulls below ground, which costs the middle lane up
+       to 11.2 mV at ff_hot. Rows met, the target of three codes within one missed and listed in
+       ``signoff/pending``.
+   * - R20
+     - Lane error was measured at only two of the six crossings and had no row there, while the span of the
+       lanes grows with the clean supply.
+     - medium
+     - Rows on the crossings bench's lane errors and bubbles, and ``make crossing-thresholds`` for the four
+       other crossings.
+     - lane_error_slow_high_supply and lane_error_fast_low_supply (40 mV) and the two bubble rows, met in the
+       sign-off run; the four other crossings recorded in the README. Met.
+   * - R21
+     - The bench's 10 ohm reference refilled lane 3's charge within about 1 ns, so no row saw the 30 pF of
+       reference decoupling.
+     - medium
+     - The IP accepts a reference source of up to 1 kohm, every bench feeds ``vref`` through 1 kohm, and the
+       decoupling is 100 pF of nfet gates under MIM plates.
+     - Planted fault ``vref_decap_left_out``, caught by middle_lane_error (47.47 mV at tt on a patched copy,
+       against 6.03 mV with the decoupling). Met.
+   * - R22
+     - ``.ci/run`` cost 164 CPU-minutes and up to 31 minutes on 8 cores, and the ground array would double its
+       largest benches.
+     - medium
+     - A lane sample halts where ``cp`` rises, the mismatch bracket is 12 mV about the typical thresholds in
+       five bisections, the system deck holds each level for two samples, and two planted faults moved to
+       cheaper rows. ``.ci/run`` prints its CPU time.
+     - The CI run's CPU time and the table of CPU by bench in the README. See the README for the figures.
+   * - R23
+     - A self-biased current for the starving legs loses the line's tracking of the lanes, so the search would
+       end at 127 at ff_hot, and its current drifts about 4 mV/K against the lanes.
+     - high
+     - Legs with hard-wired gates on a regulated common source of about 1.5 V derived from ``vref``.
+     - Rows search_bracket, temperature_drift, code_change_settling, regulator_phase_margin and
+       regulator_startup, none built yet. Open.
+   * - R24
+     - NMOS ground lanes cannot share the PMOS-starved line over process, and their sensitivity is about half.
+     - high
+     - Ground lanes are the supply lanes' PMOS sense inverters on ``vdd``, reached by the ground through their
+       gate.
+     - The ground rows of the plan, none built yet. Open.
+   * - R25
+     - A well on each header's own source only moves the junction, and with ``vdd`` off both gate drivers gave
+       0 V, joining ``vref`` to ``vmon`` through about 180 ohm.
+     - high
+     - Switched wells as in R17. The drivers' high level is the clean supply while it is present and the higher
+       of ``vmon`` and ``vref`` while it is missing, and without ``vdd`` both drivers hold their headers off. A
+       cross-coupled choice of all three was built first and dropped, because the three sit within a threshold
+       of each other and the choice settled at 1.42 V (design notes).
+     - ``reference_load`` with ``vref`` at 0 V in both ``cal`` states and with ``vdd`` at 0 V: 65.6 nA into a
+       missing reference and 3.88 nA at any pin with ``vdd`` off at ff_hot, against 1 uA. Met.
+   * - R26
+     - The decoupling fault could not be caught at 100 ohm whatever the decoupling's size, and a ``gref``
+       decoupled by MIM alone would need about 14000 um\ :sup:`2`.
+     - medium
+     - The accepted source of 1 kohm decides, with 100 pF sized to hold the middle lane, as in R21. ``gref``
+       belongs to the ground array.
+     - The decoupling fault of R21, met. The ``gref`` part is open.
+   * - R27
+     - The savings named for sign-off added up to 50 to 65 CPU-minutes against about 150 more for the ground
+       array and the new rows.
+     - medium
+     - A table of CPU by bench with every landing, a budget of 150 CPU-minutes now and 180 with the ground
+       array.
+     - The README's table of CPU by bench from the sign-off run. See the README for the figures.

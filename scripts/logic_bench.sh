@@ -13,15 +13,16 @@ if [ ! -f "$root/rtl/skimrail_logic.sv" ]; then
     exit 1
 fi
 
-# one compile and one run for each bench, each under its own time limit
+# one compile and one run for each bench; the time limits only guard against a hang, since a bench takes
+# about a second even on a full machine
 run_bench() {
     local name=$1 bench=$2
-    if ! timeout 5 iverilog -g2012 -o "$name.vvp" -s "$3" "${sources[@]}" "$root/$bench" > "$name.compile.log" 2>&1; then
+    if ! timeout 120 iverilog -g2012 -o "$name.vvp" -s "$3" "${sources[@]}" "$root/$bench" > "$name.compile.log" 2>&1; then
         cat "$name.compile.log" >&2
         echo "logic_bench: $bench does not compile" >&2
         exit 1
     fi
-    if ! timeout 20 vvp -n "$name.vvp" > "$name.log" 2>&1; then
+    if ! timeout 300 vvp -n "$name.vvp" > "$name.log" 2>&1; then
         tail -n 20 "$name.log" >&2
         echo "logic_bench: $bench crashed, stopped or timed out" >&2
         exit 1

@@ -41,7 +41,9 @@ module skimrail_logic_tb;
         checks++;
         if (!ok) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $time, what);
+            // a broken design fails tens of thousands of checks, so only the first are printed
+            if (failures <= 50)
+                $display("FAIL at %0t ns: %s", $time, what);
         end
     endtask
 

@@ -119,6 +119,35 @@ def test_cp_high_before_the_launch_runs_the_whole_sample():
     assert reads == [pytest.approx(lanes.STOP_NS * 1e-9)] * lanes.LANES
 
 
+class ResolvingSpice(FakeSpice):
+    """Lane 3 sits between the logic levels until the end of the sample, where it has resolved high."""
+
+    def value_at(self, name, time):
+        if name == "v(q3)":
+            self.read_at.append((name, time))
+            return self.vdd if time >= lanes.STOP_NS * 1e-9 - 1e-12 else 0.5 * self.vdd
+        return super().value_at(name, time)
+
+
+def test_a_lane_still_resolving_is_read_at_the_end_of_the_sample():
+    bench = spice_bench(8.7)
+    bench.spice = ResolvingSpice(8.7)
+    bits, _ = bench.sample(1.74, 65)
+    assert bits == [1, 1, 0, 1, 0, 0, 0]
+    assert bench.spice.commands.count("resume") == 2
+    reads = [time for name, time in bench.spice.read_at if name == "v(q3)"]
+    assert reads == [pytest.approx((8.7 + lanes.SETTLE_NS) * 1e-9), pytest.approx(lanes.STOP_NS * 1e-9)]
+    assert bench.samples == 1
+
+
+def test_a_lane_undecided_at_the_end_of_the_sample_fails():
+    bench = spice_bench(None)
+    bench.spice = ResolvingSpice(None)
+    bench.spice.value_at = lambda name, time: 0.9 if name.startswith("v(q") else 1.74
+    with pytest.raises(lanes.measure.MeasureError, match="undecided"):
+        bench.sample(1.74, 65)
+
+
 class CodedLanes(lanes.LaneBench):
     """Lanes that move 3 mV down a code, and a middle lane that calibrates to a given code at each rail."""
 
