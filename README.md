@@ -74,10 +74,11 @@ units sit in a common-centroid grid of 25 by 13 sites with a ring of dummies on 
 lane's units are point-symmetric about the centre, and lane 3 has the centre column and columns of its own.
 The `ds` lines run on metal 4 down to buses on metal 5. Lane 3's columns are walled in by `vss` on metal 4,
 and `ds3` runs on metal 2 under the plate's metal 3 to a landing of its own behind a `vss` shield. Each
-lane's sense PMOS and header pair share an n-well on its `vs`, lane 3's two headers are mirror images, and the
-outer lanes' reference headers are dummies on their own `vs`. `signoff run signoff/sense_array.toml` gave no
-DRC violation, an LVS match and an area of 11989 um2, and its planted fault (a lane 3 unit left open) was
-caught by LVS.
+lane has three n-wells: the sense PMOS's on `vs`, and one for each header, which a cross-coupled pair of small
+hvt devices switches to the higher of that header's two terminals. The headers are hvt devices of eight 6 um
+fingers, lane 3's two are mirror images, and the outer lanes' reference headers are dummies on their own `vs`
+with the same geometry and well switches. `signoff run signoff/sense_array.toml` gave no DRC violation, an LVS
+match and an area of 12149 um2, and its planted fault (a lane 3 unit left open) was caught by LVS.
 
 | Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
@@ -325,7 +326,7 @@ swapped lanes by the bubbles at the supply crossings, and the model bench's laun
 |---|---|---|
 | `vdd`, `vss` | supply | clean 1.8 V supply (1.71 V to 1.89 V) and ground |
 | `vmon` | input | monitored core rail, 1.60 V to 1.90 V |
-| `vref` | input | 1.74 V calibration reference, decoupled on chip by about 30 pF |
+| `vref` | input | 1.74 V calibration reference from a source of at most 1 kohm, decoupled on chip by about 100 pF |
 | `clk_pad` | input | 10 MHz clock from the pad |
 | `clk` | output | buffered clock to the sequencer |
 | `launch` | input | from the sequencer, high for cycle 0 of each sample |

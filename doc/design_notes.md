@@ -313,3 +313,22 @@ sit over the gates, so the estimate is 13243 um^2 against about 16550 um^2 for t
 alone. The planted fault `tests/faults/vref_decap_left_out.patch` leaves the decoupling out of the core, and
 the thresholds bench at tt then gave a middle lane error of 47.47 mV (codes 85, 83 and 83), against 6.03 mV
 with it.
+
+## Sign-off cost: a lane still resolving when the sample was read
+
+With samples that end 2 ns after `cp` rises, the first whole sign-off run failed the thresholds bench at ss_cold
+in calibration: a flip-flop that the search had put at its decision point read 0.716 V at that instant, which
+the bench refuses as undecided. Clock to q is below 0.4 ns at every corner only away from the decision point,
+and at ss_cold a flip-flop held there resolves more slowly. A sample whose outputs are not all at a logic level
+at `cp` plus 2 ns now runs on to the old end of the sample at 25 ns and is read there, as every sample was
+before, so only such samples pay for the quiet tail. The rerun at ss_cold (`signoff sim
+signoff/skimrail.toml thresholds --corner ss_cold`) calibrated at codes 17, 17 and 16 with the rail at 0, 1.60
+and 1.90 V, with a middle lane error of 2.03 mV and a worst lane error of 14.16 mV.
+
+## Logic bench timed out under its planted fault
+
+The same run missed the fault `launch_every_ninth`, because the logic bench on the patched copy printed a line
+for each of its 44419 failed checks and ran past its 20 s limit while the machine was full, so the bench failed
+as crashed rather than with a count. The testbench now prints only the first 50 failures and still counts
+them all, and the time limits of the compile and the run (120 s and 300 s) only guard against a hang. On a
+patched copy the bench gave 44419 failures in 18.5 s with the machine idle.
