@@ -29,42 +29,46 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
 
 The sense array is drawn and every threshold, mismatch and system figure below simulates its extracted netlist
 (capacitance only), with the flip-flops, delay line, clock buffers and reference decoupling as schematics. The
-sign-off figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main,
-2026-12-24, whose verdicts were SIGNOFF PASS for both `signoff/sense_array.toml` and `signoff/skimrail.toml`.
-The sign-off table calls these rows "met on the schematic" because the blocks other than the array stay
-schematic. The model, logic and flow figures below come from the same run.
+figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main at f5eb813,
+2026-12-24, whose rows all passed in both `signoff/sense_array.toml` and `signoff/skimrail.toml`
+(the verdicts are given under "Sign-off time"). The sign-off table calls these rows "met on the schematic"
+because the blocks other than the array stay schematic. The model, logic and flow figures come from the same
+run. The benches feed `vref` through 1 kohm, the largest reference source that the macro accepts.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| middle lane error (thresholds, extracted) | at most 15 mV | 3.91 mV | 4.84 mV | 3.91 mV |
-| worst lane error (thresholds, extracted) | at most 40 mV | 9.53 mV | 12.34 mV | 17.34 mV |
+| middle lane error, worst of three calibration rails (thresholds, extracted) | at most 15 mV | 2.78 mV | 2.03 mV | 2.72 mV |
+| worst lane error, worst of three calibration rails (thresholds, extracted) | at most 40 mV | 10.44 mV | 14.16 mV | 15.35 mV |
 | codes with a bubble, 31-step sweep (thresholds, extracted) | 0 | 0 | 0 | 0 |
 | five-level read error (system, extracted) | at most 1 lane | 0 | 0 | 0 |
 | calibration cycles, converged (system, extracted) | at most 128 | 85 | 85 | 85 |
-| average power at the pins (system, extracted) | at most 20 uW | 13.57 uW | not judged (13.47 uW) | not judged (19.96 uW) |
-| calibrated code, stretch (system, extracted) | 10 to 117 | 62 | 15 | 108 |
-| least adjacent spacing, 20 seeds (mismatch, extracted) | at least 15 mV | 28.0 mV | | |
-| worst lane sigma, 20 seeds (mismatch, extracted) | at most 5 mV | 3.15 mV (lane 6) | | |
-| lane offsets from lane 3, array alone (array_offsets in `signoff/sense_array.toml`, extracted) | at most 40 mV | 11.41 mV | 14.92 mV | 19.84 mV |
-| `vref` pin current between samples (reference_load, the project's own row) | at most 150 nA | 1.40 nA | 0.21 nA | 107.6 nA |
+| average power at the pins (system, extracted) | at most 20 uW | 13.61 uW | not judged (13.49 uW) | not judged (19.75 uW) |
+| calibrated code, stretch (system, extracted) | 10 to 117 | 65 | 16 | 115 |
+| least adjacent spacing, 20 seeds (mismatch, extracted) | at least 15 mV | 27.4 mV | | |
+| worst lane sigma, 20 seeds (mismatch, extracted) | at most 5 mV | 3.81 mV (lane 6) | | |
+| lane offsets from lane 3, array alone (array_offsets in `signoff/sense_array.toml`, extracted) | at most 40 mV | 9.14 mV | 11.25 mV | 15.55 mV |
+| `vref` pin current with `vref` present (reference_load, the project's own row) | at most 100 nA | 0.031 nA | 0.029 nA | 9.50 nA |
+| current into or out of a missing reference (reference_load, the project's own row) | at most 1 uA | 0.055 nA | 0.028 nA | 65.6 nA |
+| current at any pin with `vdd` off (reference_load, the project's own row) | at most 1 uA | 0.110 nA | 0.041 nA | 3.88 nA |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
-| worst lane, model against transistors (model, extracted) | at most 10 mV at tt | 0.53 mV | not judged (3.48 mV) | not judged (4.79 mV) |
-| transition width, widest lane, stretch (model, estimate from `.noise`) | below 5 mV | 0.98 mV | 0.72 mV | 1.42 mV |
-| smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.13 and 1.46 LSB | -0.37 and 1.27 LSB | 0.69 and 2.69 LSB |
+| worst lane, model against transistors (model, extracted) | at most 10 mV at tt | 1.15 mV | not judged (4.17 mV) | not judged (4.28 mV) |
+| transition width, widest lane, stretch (model, estimate from `.noise`) | below 5 mV | 0.99 mV | 0.72 mV | 1.39 mV |
+| smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.20 and 1.37 LSB | -0.59 and 1.21 LSB | 0.68 and 2.72 LSB |
 | logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.09 ns, 0.103 ns | | |
 
-The lane thresholds at tt are 1629.5, 1668.3, 1704.8, 1736.1, 1774.8, 1817.3 and 1858.9 mV for lanes 0 to 6.
-The lane sigmas over the 20 seeds are 2.55, 2.24, 2.05, 2.53, 3.11, 3.11 and 3.15 mV, 2.71 mV pooled. The
-system bench at tt read 0, 2, 4, 6 and 7 lanes at 1.60, 1.68, 1.76, 1.84 and 1.90 V, and lane 3 at the
-calibrated code read 0 at 1.725 V and 1 at 1.755 V. Power at tt splits into 8.10 uW from `vdd`, 5.47 uW from
-`vmon` and nothing measurable from `vref`. The thresholds bench calibrates at codes 65, 17 and 111 at tt,
-ss_cold and ff_hot.
+The lane thresholds at tt are 1625.8, 1665.5, 1701.7, 1739.8, 1772.0, 1814.2 and 1862.7 mV for lanes 0 to 6,
+at the code of the calibration with the rail at 1.60 V. The thresholds bench calibrates three times, with the
+rail at 0 V, 1.60 V and 1.90 V, and judges the worst of the three. It calibrated at codes 67, 66 and 66 at tt,
+17, 17 and 16 at ss_cold and 115, 114 and 114 at ff_hot, so the three codes lie within one of each other at
+every corner. The lane sigmas over the 20 seeds are 3.47, 3.01, 2.59, 2.43, 2.33, 2.30 and 3.81 mV, 2.90 mV
+pooled, at the fixed code 66. The system bench read 0, 2, 4, 6 and 7 lanes at 1.60, 1.68, 1.76, 1.84 and 1.90
+V at every corner, and lane 3 at the calibrated code read 0 at 1.725 V and 1 at 1.755 V. Power at tt splits
+into 8.12 uW from `vdd`, 5.50 uW from `vmon` and nothing measurable from `vref`.
 
 The two supply crossings of the clean supply run in the same sign-off as rows of the project's own
-(`crossings` bench). Slow silicon at 0 C and 1.89 V calibrates at code 79 with a middle lane error of 4.22 mV,
-and fast silicon at 100 C and 1.71 V at code 57 with 2.34 mV. Their worst lane errors and bubbles have rows
-of their own (at most 40 mV, no bubble), and `signoff sim signoff/skimrail.toml crossings` on the extracted
-array gave 12.97 mV and 16.09 mV with no bubble at either crossing, and the same codes and middle lane errors.
+(`crossings` bench, the same three calibrations). Slow silicon at 0 C and 1.89 V calibrates at code 79 with a
+middle lane error of 0.78 mV and a worst lane error of 11.41 mV, and fast silicon at 100 C and 1.71 V at code 60
+with 0.47 mV and 13.28 mV, with no bubble at either.
 
 ### Drawn sense array
 
@@ -143,13 +147,23 @@ locked row, but the span of the lanes grows with the clean supply, so the high-s
 
 ### Reference pin current
 
-The `reference_load` bench holds the rail at 1.60 to 1.90 V in 50 mV steps with `cal` low and high, and
-averages the `vref` pin current over a short idle transient. The worst case at every corner is `cal` high with
-the rail at 1.90 V, where lane 3's off monitor header, its gate at `vdd`, leaks from the rail once the rail is
-above the clean supply. Before the outer lanes' reference headers became dummies, the same bench gave 2.85 uA
-at ff_hot with the rail at 1.60 V (schematic), which the review found. The row's limit of 150 nA sits above
-the 100 nA target because ff_hot reaches about 105 nA, which moves `vref` by about 0.11 mV across a 1 kohm
-source.
+Each of lane 3's headers sits in an n-well of its own, switched to the higher of the header's two terminals,
+so no junction of the reference path forward-biases whichever of `vdd`, `vmon` and `vref` is missing. The
+header gate drivers run from the clean supply while it is present and from the higher of `vmon` and `vref`
+while it is missing, and without `vdd` both drivers hold their headers off. The headers are hvt devices, which
+keep the leakage of the off header low under the whole rail or reference, and with a gate at `vdd` up to
+0.19 V below the rail. A choice of the highest of all three supplies for the drivers was built first and
+dropped, because the three lie within a threshold of each other and that choice settled 0.3 V low (design
+notes).
+
+The `reference_load` bench takes an operating point between samples for every combination of the clean supply
+(the corner's level, 1.71 V, 1.89 V and off), the rail (0 V, 1.2 V and 1.60 V to 1.90 V in 50 mV steps), the
+reference (1.74 V and 0 V) and `cal`, and judges three rows of the project's own. Each case is identified by the
+levels of the bench's sources, so a fault that loads a pin still shows as current. The worst reference current
+with the reference present is at ff_hot with `vdd` at 1.71 V, the rail at 1.90 V and `cal` low, the crossing of
+fast silicon at 100 C with the low supply, where the landed circuit gave 982 nA. With the rail at 0 V and the
+reference up, the pin carried 272 uA into the dead rail before the wells were switched, and now at most 0.03 nA
+at tt. The figures are in the results table above, from the sign-off run.
 
 ### Lane and system benches
 

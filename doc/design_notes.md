@@ -332,3 +332,13 @@ for each of its 44419 failed checks and ran past its 20 s limit while the machin
 as crashed rather than with a count. The testbench now prints only the first 50 failures and still counts
 them all, and the time limits of the compile and the run (120 s and 300 s) only guard against a hang. On a
 patched copy the bench gave 44419 failures in 18.5 s with the machine idle.
+
+## Calibration with the rail off, after the switched wells
+
+The walls alone left the calibration with the rail off 1 to 3 codes above the one with the rail at 1.60 V
+(68, 66 and 66 at tt, 118, 115 and 114 at ff_hot) and the middle lane up to 11.2 mV off at ff_hot. With the
+header wells switched, the hvt headers and the new gate drivers in the same netlists, the sign-off run
+calibrated at 67, 66 and 66 at tt, 17, 17 and 16 at ss_cold and 115, 114 and 114 at ff_hot, and the worst
+middle lane error of the three calibrations fell to 2.78 mV (tt). No run separated which of those changes
+removed the rail-off offset, so the floating `vs` nodes of the other lanes remain a candidate for a later
+review.
