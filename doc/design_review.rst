@@ -220,7 +220,8 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
      - A lane sample halts where ``cp`` rises, the mismatch bracket is 12 mV about the typical thresholds in
        five bisections, the system deck holds each level for two samples, and two planted faults moved to
        cheaper rows. ``.ci/run`` prints its CPU time.
-     - The CI run's CPU time and the table of CPU by bench in the README. See the README for the figures.
+     - The CI run's CPU time and the table of CPU by bench in the README: 271.6 CPU-minutes and 55 min 39 s on 8
+       cores, against 150 CPU-minutes and 25 minutes. Open, listed in ``signoff/pending``.
    * - R23
      - A self-biased current for the starving legs loses the line's tracking of the lanes, so the search would
        end at 127 at ff_hot, and its current drifts about 4 mV/K against the lanes.
@@ -257,4 +258,5 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
      - medium
      - A table of CPU by bench with every landing, a budget of 150 CPU-minutes now and 180 with the ground
        array.
-     - The README's table of CPU by bench from the sign-off run. See the README for the figures.
+     - The README's table of CPU by bench from the sign-off run. The table is kept, and the budget is missed as
+       in R22. Open.

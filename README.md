@@ -30,8 +30,7 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
 The sense array is drawn and every threshold, mismatch and system figure below simulates its extracted netlist
 (capacitance only), with the flip-flops, delay line, clock buffers and reference decoupling as schematics. The
 figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main at f5eb813,
-2026-12-24, whose rows all passed in both `signoff/sense_array.toml` and `signoff/skimrail.toml`
-(the verdicts are given under "Sign-off time"). The sign-off table calls these rows "met on the schematic"
+2026-12-24, whose verdicts were SIGNOFF PASS for both `signoff/sense_array.toml` and `signoff/skimrail.toml`. The sign-off table calls these rows "met on the schematic"
 because the blocks other than the array stay schematic. The model, logic and flow figures come from the same
 run. The benches feed `vref` through 1 kohm, the largest reference source that the macro accepts.
 
@@ -115,7 +114,8 @@ table above, inside the design target of 3.0 mV pooled and 4.0 mV on the worst l
 
 ### Crossings
 
-Each crossing ran once, outside CI, on the final netlists: the system bench through `make crossing-system`
+Each crossing ran once, outside CI, on the netlists of the previous landing, before the header wells, lane 3's
+walls and the 1 kohm reference, and was not rerun since: the system bench through `make crossing-system`
 (extracted sense array, `scripts/system_run.py`) and the block benches through `make crossing-blocks`
 (schematic cells). Power is judged at tt only.
 
@@ -135,7 +135,9 @@ moves with the clean supply that runs the delay line. The `vref-decap-typ` leaka
 crossing because the kit's transistor models carry no gate current, so it measures nothing.
 
 The thresholds bench at the four crossings that the `crossings` bench leaves out ran through `make
-crossing-thresholds` (extracted sense array, two runs at a time). Every lane error is inside the 40 mV of the
+crossing-thresholds` (extracted sense array, two runs at a time), with the faster lane sample but before the
+header wells, lane 3's walls, the 1 kohm reference and the three calibration rails, and was not rerun on the
+final netlists. Every lane error is inside the 40 mV of the
 locked row, but the span of the lanes grows with the clean supply, so the high-supply crossings come closest.
 
 | Crossing | Code | Middle lane error | Worst lane error | Codes with a bubble |
@@ -230,27 +232,27 @@ build/extracted/sense_array.spice`), against the specification's stretch aim of 
 
 ### Planted faults
 
-Each fault is a patch that `signoff` applies to a copy of the project, and each was caught in the sign-off
-run.
+Each fault is a patch that `signoff` applies to a copy of the project. A fault reruns its row's bench at every
+corner, so each is aimed at the cheapest row that catches it honestly. The figures are from the faults of the
+sign-off run named under "Results".
 
 | Patch | Slip | Caught by | Figure in the sign-off run |
 |---|---|---|---|
 | `launch_every_ninth.patch` | the sequencer launches every ninth clock | sequencer_bench (logic) | 44419 failed checks |
-| `monitor_driver_tied_off.patch` | the monitor header's gate driver tied to `vdd`, so lane 3 stays on the rail while it calibrates | middle_lane_error (thresholds), now reference_pin_current (reference_load) | 42.3 mV to 70.8 mV |
-| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble (thresholds, extracted), now no_bubble_slow_high_supply (crossings, extracted) | 2 to 3 codes |
+| `monitor_driver_tied_off.patch` | the monitor header's gate driver takes `vdd` at its input, so lane 3's monitor header stays on while it calibrates | reference_pin_current (reference_load) | 0.46 mA to 0.60 mA |
+| `vref_decap_left_out.patch` | the reference decoupling left out of the core | middle_lane_error (thresholds, extracted) | 28.9 mV to 45.7 mV |
+| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble_slow_high_supply (crossings, extracted) | 2 and 3 codes |
 | `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) | no match |
-| `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.03 LSB at tt |
+| `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.16 and -2.55 LSB at two corners |
 
-On a copy with the monitor driver fault, the thresholds bench gave middle lane errors of 69.2 mV at tt, 68.0
-mV at ss_cold and 59.5 mV at ff_hot, and 2.97 mV at tt when it calibrated with the rail at the reference,
-which is why the lane benches now calibrate with the rail at 1.60 V (schematic array, `signoff sim` runs).
-
-Two faults now go to cheaper rows, because a fault reruns its row's bench at every corner. With both of lane
-3's headers on while `cal` is high, the rail drives `vref` through them, and on a patched copy `signoff sim
-signoff/skimrail.toml reference_load --corner tt,ss_cold,ff_hot` gave 0.91 mA, 0.85 mA and 0.98 mA against the
-150 nA row. With lanes 4 and 5 swapped, `signoff sim signoff/skimrail.toml crossings` on a patched copy gave 2
-codes with a bubble at ss, 0 C, 1.89 V and 3 at ff, 100 C, 1.71 V, while the crossing lane errors stayed under
-40 mV (39.2 mV and 37.3 mV), so the bubbles catch it and the lane errors do not.
+With both of lane 3's headers on while `cal` is high, the rail drives the reference pin through them, so the
+reference pin current catches the monitor driver fault on a bench of operating points. The decoupling fault
+guards the lane benches' calibration instead: without the decoupling, lane 3 draws its charge from the 1 kohm
+source during each calibration sample, and the thresholds bench calibrated at codes 84, 83 and 83 at tt. A lane
+bench that never put lane 3 on `vref` could not see this fault. With lanes 4 and 5 swapped, the crossings bench
+gave 2 codes with a bubble at ss, 0 C, 1.89 V and 3 at ff, 100 C, 1.71 V, while on the circuit before the
+reference-path repairs its lane errors stayed under 40 mV (39.2 mV and 37.3 mV), so the bubbles catch it and
+the lane errors do not.
 
 ### Block runs
 
@@ -269,70 +271,46 @@ so the search cannot stop on the wrong side of a step. The steps at tt and ss_co
 
 ### Sign-off time
 
-The whole `.ci/run` took 28 min 37 s on 8 cores, planted faults included, of which the rows of
-`signoff/skimrail.toml` took 20 min 1 s and its four planted faults 7 min 32 s. A second run took 24 min 16 s and a third 30 min 52 s, with
-the same figures. The mismatch bench then stopped sampling a bracket's ends where the bisection already
-brackets the flip (42 samples a seed instead of 56, same thresholds), and the run on the final commit took
-25 min 28 s. Each ngspice run uses one
-thread, and the times below are wall times of one run while the others ran beside it.
+`.ci/run` ends by printing the whole run's CPU time (user and system time of every process that it waited for)
+and its wall time, however the run ends, and `python3 scripts/signoff_cost.py build/signoff/skimrail` sums CPU
+time by bench and by planted fault from the run folders that `signoff run` leaves. A lane, crossings or model
+run prints its own `cpu_s` and the system deck prints ngspice's analysis time. Any other run is counted by its
+wall time since signoff queued it, shown in a column of its own because it overstates a run that waited for a
+core.
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| thresholds | 3 corners | 237 s to 266 s |
-| mismatch | 20 seeds at tt | 193 s to 225 s |
-| system | 3 corners | 574 s to 604 s |
-| model | 3 corners | 203 s to 242 s |
-| crossings | 1, two thresholds runs side by side | 267 s |
-| flow | 1, two threads | 120 s |
-| reference_load | 3 corners | 14 s to 19 s |
-| array_offsets (`signoff/sense_array.toml`) | 3 corners | 42 s for all three |
-| planted faults of `signoff/skimrail.toml` | 4 | 452 s in all |
-| logic | 1 | about 1 s |
+The sign-off run named under "Results" (SIGNOFF PASS on both configurations, every planted fault caught)
+took 271.6 CPU-minutes and 55 min 39 s on 8 cores, against a budget of
+150 CPU-minutes and 25 minutes. The budget is missed by a wide margin and stands in `signoff/pending`. The
+rows took 31 minutes on the wall and the planted faults about 25 more, because the faults start only after
+the rows, and the decoupling fault reruns the thresholds bench at three corners.
 
-The thresholds, mismatch, system and model runs exceed their planned CPU budgets of 120 s, 75 s, 300 s and
-120 s a run when the machine is full, because eight simulations share the cores' caches and memory bandwidth,
-and the system deck's gear integration costs about 25 % over the trapezoidal rule. The model bench's own CPU
-time was 183 s, 222 s and 203 s at tt, ss_cold and ff_hot, of which its lane bench took 104 s to 147 s. The
-budgets are planning figures and gate nothing. The system runs start only after the thresholds and mismatch
-runs have taken the cores, so they set the end of the run, which stays inside the specification's limit of
-30 minutes but above its aim of 20.
+| Part | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| rows | mismatch | 20 seeds at tt | 90.3 |
+| rows | thresholds | 3 corners | 46.2 |
+| rows | system | 3 corners | 43.0 |
+| rows | model | 3 corners | 17.5 |
+| rows | crossings | 1, two thresholds runs | 13.2 |
+| rows | flow | 1, two threads | 2.5 |
+| rows | reference_load | 3 corners | 2.3 |
+| rows | logic | 1 | below 0.1 |
+| fault `vref_decap_left_out` | thresholds | 3 corners | 22.7 |
+| fault `lane_units_swapped` | crossings | 1 | 13.0 |
+| fault `delay_leg_weight` | model | 3 corners | 12.8 |
+| fault `monitor_driver_tied_off` | reference_load | 3 corners | 2.4 |
+| fault `launch_every_ninth` | logic | 1 | 0.3 |
 
-### Cost of sign-off
-
-`.ci/run` ends by printing the whole run's CPU time (user and system time of every process that it waited
-for) and its wall time, however the run ends. `python3 scripts/signoff_cost.py build/signoff/skimrail` sums
-CPU time by bench and by planted fault from the run folders that `signoff run` leaves. A lane, crossings or
-model run prints its own `cpu_s`, the system deck prints ngspice's analysis time, and any other run is counted
-by its wall time since signoff queued it, which its table shows in a column of its own because it overstates a
-run that waited for a core.
-
-The budget of a whole `.ci/run` is 150 CPU-minutes and 25 minutes on 8 cores. The figures before are the
-design review's accounting of the landed run, with each planted fault counted as its row's bench at every
-corner. The figures after are those scaled by the work that each bench now does, measured on single benches
-at tt before and after each change (ngspice iterations or time points, and samples), because CPU time on the
-shared machine moved by up to a third with its load.
-
-| Bench | Runs in a sign-off | CPU-minutes a run, before | After | Total before | Total after |
-|---|---|---|---|---|---|
-| system | 3 corners | 11.3 | 9.2 | 34 | 27.6 |
-| mismatch | 20 seeds | 2.8 | 2.0 | 56 | 40.6 |
-| thresholds | 3 corners | 4.7 | 4.2 | 14 | 12.5 |
-| model | 3 corners | 4.0 | 3.5 | 12 | 10.5 |
-| crossings | 1 (two thresholds runs) | 11 | 9.9 | 11 | 9.9 |
-| fault `monitor_driver_tied_off` | thresholds, now reference_load, 3 corners | 4.7 | 0.3 | 14 | 1.0 |
-| fault `lane_units_swapped` | thresholds at 3 corners, now one crossings run | 4.7 | 9.9 | 14 | 9.9 |
-| fault `delay_leg_weight` | model, 3 corners | 4.0 | 3.5 | 12 | 10.5 |
-| build, flow, array sign-off, reference_load, logic, tests | | | | 12 | 12 |
-| total | | | | 179 | 134 |
-
-The review put the planted faults at about 25 CPU-minutes and the whole run at 164, so the total after lies
-between about 120 and 134 CPU-minutes until a `.ci/run` prints it. The savings come from these changes. A
-lane sample halts where `cp` rises and ends 2 ns later (11 % fewer solver iterations at tt, same code and
-thresholds, design notes). The mismatch bench brackets each lane 12 mV either side of its typical threshold
-and bisects it five times to 0.75 mV, 35 samples a seed instead of 42. The system deck holds each rail level
-for two samples instead of three and ends at 29.6 us instead of 36.6 us (19 % fewer time points, the same
-code, reads, cycles and power at tt). The monitor driver fault is caught by the reference pin current and the
-swapped lanes by the bubbles at the supply crossings, and the model bench's launch path runs halt at `cp`.
+Against the landed run's 164 CPU-minutes, a lane sample now halts where `cp` rises and ends 2 ns later unless a
+lane is still resolving (11 % fewer solver iterations at tt with the same `cp` edges and bits), the mismatch
+bench brackets each lane 12 mV about its typical threshold and bisects five times to 0.75 mV (35 samples a seed
+instead of 42), the system deck holds each level for two samples instead of three (19 % fewer time points), and
+the monitor driver and swapped-lane faults moved to cheaper rows. Three things outweigh those savings. The
+thresholds bench calibrates at three rails and bisects the lanes at every distinct code, 123 samples a corner
+instead of about 75. A fifth fault reruns it at three corners. And a lane sample on the final netlists costs
+about 7 s of CPU on the full machine against about 4 s in the landed run (mismatch bench, 35 samples a seed in
+226 s to 294 s), which single-sample timings on an idle machine could not pin on any one block: swapping back
+the old array, the old clock buffers, the old decoupling or the 10 ohm reference each moved a six-sample
+average by less than the spread between repeats. Finding that cost is the first step towards the budget.
 
 ## Ports
 
