@@ -104,17 +104,20 @@ class LaneBench:
             end = self.spice.vector("time")[-1]
         self.spice.command("delete all")
         self.samples += 1
-        levels = [self.spice.value_at(f"v(q{lane})", end) for lane in range(LANES)]
-
         # a lane that the bisection put at its threshold can still be resolving, most of all at ss_cold, so
         # the run then goes on to the end of the sample as before and is read there
-        if end < STOP_NS * 1e-9 - 1e-12 and any(0.3 * self.vdd <= level <= 0.7 * self.vdd for level in levels):
+        try:
+            bits = self.read_lanes(end)
+        except measure.MeasureError:
+            if end >= STOP_NS * 1e-9 - 1e-12:
+                raise
             self.spice.command("resume")
-            end = self.spice.vector("time")[-1]
-            levels = [self.spice.value_at(f"v(q{lane})", end) for lane in range(LANES)]
-        bits = [measure.logic_level(level, self.vdd) for level in levels]
+            bits = self.read_lanes(self.spice.vector("time")[-1])
         die_rail = self.spice.value_at("v(vmon)", LAUNCH_NS * 1e-9)
         return bits, die_rail
+
+    def read_lanes(self, time):
+        return [measure.logic_level(self.spice.value_at(f"v(q{lane})", time), self.vdd) for lane in range(LANES)]
 
     def calibrate(self, rail=CALIBRATION_RAIL):
         def lane3_reads_one(code):
