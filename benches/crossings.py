@@ -84,6 +84,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossings", nargs="+", help="crossings of scripts/corner_header.py, in place of signoff's two")
     parser.add_argument("--array", type=pathlib.Path, help="extracted sense array (signoff extract), with --crossings")
+    parser.add_argument("--case", choices=sorted(CASES), help="one of signoff's two crossings, run alone")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", type=pathlib.Path)
     args = parser.parse_args(argv)
@@ -102,7 +103,7 @@ def main(argv=None):
             print(f"crossings: {error}", file=sys.stderr)
             return 1
     else:
-        cases = CASES
+        cases = {args.case: CASES[args.case]} if args.case else CASES
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist or not pathlib.Path(netlist).is_file():
             print("crossings: SIGNOFF_NETLIST is not set or missing", file=sys.stderr)

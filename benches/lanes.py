@@ -32,10 +32,10 @@ CALIBRATION_RAIL = 1.60
 # the thresholds bench also calibrates with the rail off and above the reference, and judges the worst
 CALIBRATION_RAILS = (0.0, 1.60, 1.90)
 # lanes at a code other than the swept one are bracketed from the swept thresholds, moved by the shift of the
-# lanes already found there, and bisected to the sweep's resolution
+# lanes already found there, and bisected to 0.5 mV
 NEAR_STEP = 0.004
 NEAR_STEP_AFTER_FIRST = 0.002
-RESOLUTION = (SWEEP[1] - SWEEP[0]) / 2 ** BISECTIONS
+RESOLUTION = 0.0005
 # fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical with
 # the rail at 1.60 V, and the lane thresholds that it finds there
 TYPICAL_CODE = 66

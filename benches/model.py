@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench, from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. The blocks are characterised, the model calibrates and solves every lane, and the lane
-bench then calibrates on transistors and bisects each lane from the model's prediction.
+bench then calibrates on transistors and bisects each lane from the model's prediction (at typical only).
 """
 import os
 import pathlib
@@ -29,6 +29,9 @@ RESOLUTION_V = 0.0005
 # the middle lane first, because calibration ties it closest to the model
 ORDER = (3, 2, 4, 1, 5, 0, 6)
 NOISE_RAIL = 1.74
+# model_agreement is judged at typical only, so the transistor run (about two thirds of the bench) is left
+# out at the other corners
+TRANSISTOR_CORNERS = ("tt",)
 
 
 def worst_error(model, transistors):
@@ -94,18 +97,19 @@ def main():
         })
         figures.update({f"model_lane{lane}_mv": rail * 1e3 for lane, rail in enumerate(model)})
 
-        (folder / "lanes").mkdir(exist_ok=True)
         phase = cpu_seconds()
         figures["block_cpu_s"] = phase
-        bench = LaneBench(folder / "lanes")
-        transistor_code, transistors = transistor_thresholds(bench, model)
-        error = worst_error(model, transistors)
-        figures.update({"threshold_error_mv": abs(error) * 1e3, "threshold_error_signed_mv": error * 1e3,
-                        "transistor_code": transistor_code})
-        figures.update({f"transistor_lane{lane}_mv": rail * 1e3 for lane, rail in enumerate(transistors)})
+        if os.environ.get("SIGNOFF_CORNER", "tt") in TRANSISTOR_CORNERS:
+            (folder / "lanes").mkdir(exist_ok=True)
+            bench = LaneBench(folder / "lanes")
+            transistor_code, transistors = transistor_thresholds(bench, model)
+            error = worst_error(model, transistors)
+            figures.update({"threshold_error_mv": abs(error) * 1e3, "threshold_error_signed_mv": error * 1e3,
+                            "transistor_code": transistor_code})
+            figures.update({f"transistor_lane{lane}_mv": rail * 1e3 for lane, rail in enumerate(transistors)})
+            figures["lane_samples"] = bench.samples
+            figures["lane_cpu_s"] = cpu_seconds() - phase
         figures["block_runs"] = sum(runs.values())
-        figures["lane_samples"] = bench.samples
-        figures["lane_cpu_s"] = cpu_seconds() - phase
         phase = cpu_seconds()
 
         noise = timing_noise(header, netlist, folder / "noise", model_code, vdd)

@@ -2,10 +2,10 @@ skimrail system bench: calibration, power at 1.80 V, five rail levels and the la
 .include $ROOT/cells/skimrail.spice
 .include $ROOT/benches/environment.sp
 
-* rail: 1.80 V through calibration and the power window, then a new level 0.58 us after
-* launches 14, 16, 18 and so on, so each level is read by two samples and judged on the second
-vrail rail_source 0 pwl(0 1.8 15.8u 1.8 15.9u 1.6 17.8u 1.6 17.9u 1.68 19.8u 1.68 19.9u 1.76
-+ 21.8u 1.76 21.9u 1.84 23.8u 1.84 23.9u 1.9 25.8u 1.9 25.9u 1.725 27.8u 1.725 27.9u 1.755)
+* rail: 1.80 V through calibration and the power window (samples 9 and 10), then a new level
+* 0.58 us after launches 10, 12, 14 and so on, so each level is read by two samples and judged on the second
+vrail rail_source 0 pwl(0 1.8 11.8u 1.8 11.9u 1.6 13.8u 1.6 13.9u 1.68 15.8u 1.68 15.9u 1.76
++ 17.8u 1.76 17.9u 1.84 19.8u 1.84 19.9u 1.9 21.8u 1.9 21.9u 1.725 23.8u 1.725 23.9u 1.755)
 
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 vreset rst_n_a 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -36,7 +36,7 @@ abridge_out [launch_d cal_d code0_d code1_d code2_d code3_d code4_d code5_d code
 
 .control
 save v(clk) v(rst_n_a) v(launch) v(cal_done_a) v(cal_fail_a) v(valid_a) v(dout0_a) v(dout1_a) v(dout2_a) v(dout3_a) v(dout4_a) v(dout5_a) v(dout6_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vmon) v(vdd) v(vref) i(vpin_vdd) i(vpin_vmon) i(vpin_vref)
-tran 0.2n 29.6u 0 5n
+tran 0.2n 25.6u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(clk) v(rst_n_a) v(launch) v(cal_done_a) v(cal_fail_a) v(valid_a) v(dout0_a) v(dout1_a) v(dout2_a) v(dout3_a) v(dout4_a) v(dout5_a) v(dout6_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(vmon) v(vdd) v(vref) i(vpin_vdd) i(vpin_vmon) i(vpin_vref)

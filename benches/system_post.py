@@ -9,9 +9,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # samples counted by launch from reset release; the deck's rail steps follow the same numbering
-POWER_SAMPLES = range(9, 14)
-LEVEL_SAMPLES = {16: 1.60, 18: 1.68, 20: 1.76, 22: 1.84, 24: 1.90}
-CHECK_SAMPLES = {26: (1.725, 0), 28: (1.755, 1)}
+POWER_SAMPLES = range(9, 11)
+LEVEL_SAMPLES = {12: 1.60, 14: 1.68, 16: 1.76, 18: 1.84, 20: 1.90}
+CHECK_SAMPLES = {22: (1.725, 0), 24: (1.755, 1)}
 FIRST_NORMAL_SAMPLE = 8
 LEVEL_TOLERANCE = 0.01
 CAL_LIMIT = 128

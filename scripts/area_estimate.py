@@ -98,6 +98,20 @@ def parameters(path, number, tokens, names):
     return found
 
 
+def multiplier(path, number, tokens):
+    """A kit device's m (1 when absent), a whole number of parallel copies."""
+    values = [token.partition("=")[2] for token in tokens if token.lower().startswith("m=")]
+    if not values:
+        return 1
+    try:
+        copies = int(values[-1])
+    except ValueError:
+        raise AreaError(f"{path}:{number}: {tokens[0]} has m={values[-1]}") from None
+    if copies < 1:
+        raise AreaError(f"{path}:{number}: {tokens[0]} has m={copies}")
+    return copies
+
+
 def device_areas(name, subcircuits, stack=()):
     """Device area of one subcircuit by kind (um^2), its own subcircuits expanded."""
     if name not in subcircuits:
@@ -117,23 +131,27 @@ def device_areas(name, subcircuits, stack=()):
         positional = [token for token in tokens if "=" not in token]
         model = positional[-1]
         nodes = positional[1:-1]
+        copies = multiplier(path, number, tokens)
         if model.startswith(MOS_MODELS):
             if len(nodes) != 4:
                 raise AreaError(f"{path}:{number}: {tokens[0]} has {len(nodes)} nodes, 4 expected")
             size = parameters(path, number, tokens, ["w", "l", "ad", "as"])
             kind = "mos_capacitor" if nodes[0] == nodes[2] == nodes[3] else "transistor"
-            areas[kind] += size["w"] * size["l"] + size["ad"] + size["as"]
+            area = copies * (size["w"] * size["l"] + size["ad"] + size["as"])
+            areas[kind] += area
             if kind == "mos_capacitor":
                 own["gates"].add(frozenset(nodes[:2]))
-                own["gate_area"] += size["w"] * size["l"] + size["ad"] + size["as"]
+                own["gate_area"] += area
             else:
                 own["other"] = True
         elif model.startswith(MIM_MODELS):
             size = parameters(path, number, tokens, ["w", "l"])
-            areas["mim"] += size["w"] * size["l"]
+            areas["mim"] += copies * size["w"] * size["l"]
             own["plates"].add(frozenset(nodes))
-            own["plate_area"] += size["w"] * size["l"]
+            own["plate_area"] += copies * size["w"] * size["l"]
         elif model in subcircuits:
+            if copies != 1:
+                raise AreaError(f"{path}:{number}: {tokens[0]} puts m on a subcircuit of the project")
             own["other"] = True
             for kind, area in device_areas(model, subcircuits, stack + (name,)).items():
                 areas[kind] += area

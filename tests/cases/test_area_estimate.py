@@ -136,3 +136,24 @@ def test_block_not_placed_fails(tmp_path):
     core = CORE.replace("xother a vss other\n", "")
     with pytest.raises(AreaError, match="not placed"):
         area_estimate.estimate(write_cells(tmp_path, core=core), ["other"], core="top")
+
+
+def test_m_counts_parallel_kit_devices(tmp_path):
+    block = DECAP.replace("PLATE", "10").replace("ps=22\n", "ps=22 m=3\n").replace("l=10\n.ends", "l=10 m=3\n.ends")
+    [row] = area_estimate.estimate(write_cells(tmp_path, block=block), ["block"], core="top")
+    assert row["mos_capacitor_um2"] == pytest.approx(2 * 3 * 102.0)
+    assert row["mim_over_gate_um2"] == pytest.approx(2 * 3 * 100.0)
+
+
+def test_m_on_a_project_subcircuit_is_refused(tmp_path):
+    path = write_cells(tmp_path)
+    (tmp_path / "other.spice").write_text(OTHER.replace("xleaf2 a vss leaf", "xleaf2 a vss leaf m=2"))
+    with pytest.raises(area_estimate.AreaError, match="m on a subcircuit"):
+        area_estimate.estimate(path, ["other"], core="top")
+
+
+@pytest.mark.parametrize("value", ["0", "two"])
+def test_a_garbled_m_is_refused(tmp_path, value):
+    block = DECAP.replace("PLATE", "10").replace("ps=22\n", f"ps=22 m={value}\n")
+    with pytest.raises(area_estimate.AreaError, match="m="):
+        area_estimate.estimate(write_cells(tmp_path, block=block), ["block"], core="top")

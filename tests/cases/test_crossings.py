@@ -47,3 +47,18 @@ def test_every_case_printed_and_a_short_one_fails(monkeypatch, tmp_path):
                      "slow_hot_high_lane_error_mv = 27.97", "slow_hot_high_bubbles = 0"]
     monkeypatch.setattr(crossings, "run_case", lambda corner, vdd, netlist, work: (1, printed["slow_hot_high"]))
     assert crossings.run_all({"slow_hot_high": ("slow_hot_high", None)}, "cells.spice", tmp_path, 1)[0] == 1
+
+
+def test_one_case_runs_alone(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ran = []
+
+    def fake(corner, vdd, netlist, work):
+        ran.append((corner, vdd))
+        return 0, {"code": 80.0, "mid_error_mv": 1.0, "lane_error_mv": 9.0, "bubbles": 0.0}
+    monkeypatch.setattr(crossings, "run_case", fake)
+    assert crossings.main(["--case", "fast_low"]) == 0
+    assert ran == [("ff_hot", 1.71)]

@@ -176,7 +176,7 @@ def test_each_distinct_code_is_bisected_once():
     calibrations = 3 * 7
     swept = len(lanes.SWEEP) + lanes.LANES * lanes.BISECTIONS
     # lane 3 first from a 4 mV step, the others from the shift it showed and a 2 mV step
-    assert bench.samples == calibrations + swept + (2 + 4) + (lanes.LANES - 1) * (2 + 3)
+    assert bench.samples == calibrations + swept + (2 + 3) + (lanes.LANES - 1) * (2 + 2)
 
 
 def test_lanes_far_from_the_swept_code_are_still_found():

@@ -13,13 +13,13 @@ STEP = 10e-9
 RELEASE = 1.0e-6
 FIRST_LAUNCH = 1.22e-6
 DONE = 9.43e-6
-RAIL = {16: 1.60, 18: 1.68, 20: 1.76, 22: 1.84, 24: 1.90, 26: 1.725, 28: 1.755}
+RAIL = {12: 1.60, 14: 1.68, 16: 1.76, 18: 1.84, 20: 1.90, 22: 1.725, 24: 1.755}
 
 
 def synthetic(reads=None, code=77, cal_fail=0, lane3=(0, 1), vdd_current=5e-6, rail_offsets=None):
     """A waveform file like the deck's: 10 MHz clock, a launch each microsecond, known reads."""
-    reads = reads or {16: 0, 18: 2, 20: 4, 22: 6, 24: 7}
-    count = int(30e-6 / STEP)
+    reads = reads or {12: 0, 14: 2, 16: 4, 18: 6, 20: 7}
+    count = int(26e-6 / STEP)
     rows = []
     for index in range(count):
         time = index * STEP
@@ -31,8 +31,8 @@ def synthetic(reads=None, code=77, cal_fail=0, lane3=(0, 1), vdd_current=5e-6, r
                 rail = level
         rail += (rail_offsets or {}).get(sample, 0.0)
         ones = reads.get(sample, 0)
-        if sample in (26, 28):
-            ones = 3 + lane3[0 if sample == 26 else 1]
+        if sample in (22, 24):
+            ones = 3 + lane3[0 if sample == 22 else 1]
         bits = [1 if lane < ones else 0 for lane in range(7)]
         captured = sample >= 0 and phase >= 0.2e-6
         dout = [bit if captured else 0 for bit in bits]
@@ -76,16 +76,16 @@ def test_known_reads_code_and_cycles(tmp_path):
 
 
 def test_die_rail_of_the_judged_sample(tmp_path):
-    figures = run(tmp_path, synthetic(rail_offsets={17: 0.003, 18: 0.003, 19: -0.004}))
+    figures = run(tmp_path, synthetic(rail_offsets={13: 0.003, 14: 0.003, 15: -0.004}))
     assert figures["die_rail_1600mv_mv"] == pytest.approx(1600.0, abs=1e-6)
     assert figures["die_rail_1680mv_mv"] == pytest.approx(1683.0, abs=1e-6)
     assert figures["die_rail_1900mv_mv"] == pytest.approx(1900.0, abs=1e-6)
 
 
 def test_read_errors_of_both_signs(tmp_path):
-    low = run(tmp_path, synthetic(reads={16: 0, 18: 1, 20: 4, 22: 6, 24: 7}))
+    low = run(tmp_path, synthetic(reads={12: 0, 14: 1, 16: 4, 18: 6, 20: 7}))
     assert low["read_error_lanes"] == 1
-    high = run(tmp_path, synthetic(reads={16: 2, 18: 2, 20: 4, 22: 6, 24: 7}))
+    high = run(tmp_path, synthetic(reads={12: 2, 14: 2, 16: 4, 18: 6, 20: 7}))
     assert high["read_error_lanes"] == 2
 
 
