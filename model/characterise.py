@@ -56,6 +56,18 @@ def environment(drop=()):
     return "\n".join(kept)
 
 
+def line_instances():
+    """The core's delay line and whatever feeds its legs, as cells/skimrail.spice places them, on ground 0."""
+    kept = []
+    for line in (ROOT / "cells" / "skimrail.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() in ("xline", "xregulator"):
+            kept.append(" ".join("0" if token == "vss" else token for token in tokens))
+    if not kept or not kept[0].lower().startswith("xline"):
+        raise CharacterisationError("cells/skimrail.spice places no delay line xline")
+    return "\n".join(kept)
+
+
 def stimulus(codes=True):
     lines = ["vrail rail_source 0 dc 1.74",
              "vclock clock_source 0 pulse(0 {vdd} 2n 1n 1n 49n 100n)",
@@ -71,7 +83,6 @@ def lane_nodes():
 
 
 def launch_path_deck(header, netlist):
-    codes = " ".join(f"code{bit}" for bit in range(BITS))
     flops = "\n".join(f"xlane{lane} 0 cp q{lane} vdd 0 lane_dff" for lane in range(LANES))
     return f"""* skimrail launch path: delay line, clock buffers and their loads
 .include {header}
@@ -81,7 +92,7 @@ def launch_path_deck(header, netlist):
 
 * launch path
 xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd 0 clock_buffers
-xline launch line {codes} vdd 0 delay_line
+{line_instances()}
 
 * the sense array's gates on p, and seven flip-flop clocks on cp with their inputs held low
 xarray vmon vref 0 p {lane_nodes()} mon_n ref_n sense_array

@@ -14,6 +14,7 @@ import pathlib
 import re
 import subprocess
 
+from model.characterise import line_instances
 from model.thresholds import ModelError, interpolate
 
 LANES = 7
@@ -268,7 +269,7 @@ vclock clk_pad 0 dc 0
 
 * launch path, sense lanes and their flip-flops
 xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd 0 clock_buffers
-xline launch line code0 code1 code2 code3 code4 code5 code6 vdd 0 delay_line
+{line_instances()}
 xarray vmon vref 0 p {ds} mon_n ref_n sense_array
 {lanes}
 

@@ -263,3 +263,17 @@ def test_a_run_without_halt_sets_none_and_clears_old_ones():
     assert run.spice.commands[0] == "delete all"
     assert not any(line.startswith("stop") for line in run.spice.commands)
     assert run.times[-1] == pytest.approx(19e-9)
+
+
+def test_line_instances_follow_the_core(tmp_path, monkeypatch):
+    import model.characterise as characterise
+    (tmp_path / "cells").mkdir()
+    core = tmp_path / "cells" / "skimrail.spice"
+    core.write_text(".subckt skimrail vdd vss\nxline launch line code0 legs vdd vss delay_line\n"
+                    "xregulator vdd vss vref legs legs leg_regulator\nxarray vmon vss sense_array\n.ends\n")
+    monkeypatch.setattr(characterise, "ROOT", tmp_path)
+    assert characterise.line_instances().splitlines() == [
+        "xline launch line code0 legs vdd 0 delay_line", "xregulator vdd 0 vref legs legs leg_regulator"]
+    core.write_text(".subckt skimrail vdd vss\nxarray vmon vss sense_array\n.ends\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.line_instances()
