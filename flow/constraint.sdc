@@ -37,7 +37,7 @@ set_output_delay -clock clk -max 50 [get_ports {code[*] cal}]
 set_output_delay -clock clk -min 0 [get_ports {code[*] cal}]
 
 # system side, registers on the same clock, half a cycle each way
-set system_inputs [get_ports {rst_n recal override_en override_code[*] droop_level[*] minimum_read}]
+set system_inputs [get_ports {rst_n recal override_en override_code[*] track_en track_interval[*] droop_level[*] minimum_read}]
 set_input_delay -clock clk -max 50 $system_inputs
 set_input_delay -clock clk -min 0 $system_inputs
 set system_outputs [get_ports {dout[*] valid cal_done cal_fail count[*] droop minimum[*]}]

@@ -5,6 +5,8 @@ module skimrail_logic (
     input  logic       recal,
     input  logic       override_en,
     input  logic [6:0] override_code,
+    input  logic       track_en,
+    input  logic [1:0] track_interval,
     input  logic [2:0] droop_level,
     input  logic       minimum_read,
     output logic       launch,
@@ -20,19 +22,21 @@ module skimrail_logic (
 );
 
     skimrail_seq sequencer (
-        .clk           (clk),
-        .rst_n         (rst_n),
-        .q             (q),
-        .recal         (recal),
-        .override_en   (override_en),
-        .override_code (override_code),
-        .launch        (launch),
-        .cal           (cal),
-        .code          (code),
-        .dout          (dout),
-        .valid         (valid),
-        .cal_done      (cal_done),
-        .cal_fail      (cal_fail)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .q              (q),
+        .recal          (recal),
+        .override_en    (override_en),
+        .override_code  (override_code),
+        .track_en       (track_en),
+        .track_interval (track_interval),
+        .launch         (launch),
+        .cal            (cal),
+        .code           (code),
+        .dout           (dout),
+        .valid          (valid),
+        .cal_done       (cal_done),
+        .cal_fail       (cal_fail)
     );
 
     skimrail_count encoder (

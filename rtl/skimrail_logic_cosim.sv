@@ -13,6 +13,8 @@
 // | 0          | clk                 | 8 to 2      | code6 to 0    |
 // |            |                     | 1           | cal           |
 // |            |                     | 0           | launch        |
+//
+// Tracking is tied off, because the system deck has no pins for it.
 module skimrail_logic_cosim (
     input  logic [21:0] din,
     output logic [25:0] dout
@@ -30,24 +32,26 @@ module skimrail_logic_cosim (
     logic [2:0] minimum;
 
     skimrail_logic logic_top (
-        .clk           (din[0]),
-        .rst_n         (din[1]),
-        .q             (din[8:2]),
-        .recal         (din[9]),
-        .override_en   (din[10]),
-        .override_code (din[17:11]),
-        .droop_level   (din[20:18]),
-        .minimum_read  (din[21]),
-        .launch        (launch),
-        .cal           (cal),
-        .code          (code),
-        .dout          (data),
-        .valid         (valid),
-        .cal_done      (cal_done),
-        .cal_fail      (cal_fail),
-        .count         (count),
-        .droop         (droop),
-        .minimum       (minimum)
+        .clk            (din[0]),
+        .rst_n          (din[1]),
+        .q              (din[8:2]),
+        .recal          (din[9]),
+        .override_en    (din[10]),
+        .override_code  (din[17:11]),
+        .track_en       (1'b0),
+        .track_interval (2'd0),
+        .droop_level    (din[20:18]),
+        .minimum_read   (din[21]),
+        .launch         (launch),
+        .cal            (cal),
+        .code           (code),
+        .dout           (data),
+        .valid          (valid),
+        .cal_done       (cal_done),
+        .cal_fail       (cal_fail),
+        .count          (count),
+        .droop          (droop),
+        .minimum        (minimum)
     );
 
     assign dout = {minimum, droop, count, cal_fail, cal_done, valid, data, code, cal, launch};

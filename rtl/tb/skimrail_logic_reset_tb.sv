@@ -12,6 +12,8 @@ module skimrail_logic_reset_tb;
     logic       recal = 1'b0;
     logic       override_en = 1'b0;
     logic [6:0] override_code = 7'd90;
+    logic       track_en = 1'b0;
+    logic [1:0] track_interval = 2'd0;
     logic [2:0] droop_level = 3'd5;
     logic       minimum_read = 1'b0;
     logic       launch;
@@ -51,7 +53,7 @@ module skimrail_logic_reset_tb;
     endtask
 
     // run with reset asserted, then released between clock edges; the run reads the minimum
-    // now and then, and asks for one recalibration under override
+    // now and then, tracks at every fourth sample, and asks for one recalibration under override
     task automatic reset_and_run(input string name);
         rst_n = 1'b0;
         repeat (RESET_CYCLES) begin
@@ -65,12 +67,14 @@ module skimrail_logic_reset_tb;
             minimum_read = (cycle % 23 == 0);
             recal = (cycle == 120);
             override_en = (cycle >= 110 && cycle < 160);
+            track_en = (cycle >= 60 && cycle < 230);
             @(posedge clk);
             #1 sample({name, ", after an edge"});
         end
         minimum_read = 1'b0;
         recal = 1'b0;
         override_en = 1'b0;
+        track_en = 1'b0;
     endtask
 
     initial begin : watchdog

@@ -17,6 +17,8 @@ module skimrail_logic_tb;
     logic       recal = 1'b0;
     logic       override_en = 1'b0;
     logic [6:0] override_code = '0;
+    logic       track_en = 1'b0;
+    logic [1:0] track_interval = 2'd0;
     logic [2:0] droop_level = '0;
     logic       minimum_read = 1'b0;
     logic       launch;
@@ -113,6 +115,8 @@ module skimrail_logic_tb;
     logic       edge_override = 1'b0;
     logic [6:0] edge_override_code = '0;
     logic       edge_request = 1'b0;
+    logic       edge_tracking = 1'b0;
+    logic [1:0] edge_interval = 2'd0;
 
     always @(posedge clk) begin
         edge_valid = valid;
@@ -122,7 +126,17 @@ module skimrail_logic_tb;
         edge_override = override_en;
         edge_override_code = override_code;
         edge_request = recal && cal_done;
+        edge_tracking = track_en && !override_en && cal_done;
+        edge_interval = track_interval;
     end
+
+    function automatic int interval_samples(input logic [1:0] setting);
+        case (setting)
+            2'd0:    return 4;
+            2'd1:    return 16;
+            default: return 64;
+        endcase
+    endfunction
 
     // count, droop and minimum model
     // The count is the number of lanes reading 1. Droop is registered from the count and the
@@ -169,9 +183,22 @@ module skimrail_logic_tb;
     logic       last_done = 1'b0;
     logic       last_fail = 1'b0;
     logic       last_cal = 1'b1;
+    logic [6:0] last_dout = '0;
+
+    // tracking monitor
+    // expected_search follows the tracking rule from the reads that the lane model gave. steady is set
+    // by a reference sample and cleared by anything that pauses tracking, and while it is set the
+    // reference samples must come exactly one interval apart.
+    int         reference_samples = 0;
+    int         since_reference = 0;
+    int         steady_interval = 4;
+    logic       steady = 1'b0;
+    logic       test_above = 1'b0;
+    logic       sample_reference = 1'b0;
 
     always @(negedge clk) begin : monitor
         logic restart_now;
+        int   probe;
 
         restart_now = 1'b0;
         if (!rst_n) begin
@@ -181,6 +208,10 @@ module skimrail_logic_tb;
             normal_valids = 0;
             request_due = 1'b0;
             restarted = 1'b0;
+            steady = 1'b0;
+            test_above = 1'b0;
+            since_reference = 0;
+            sample_reference = 1'b0;
         end else begin
             if (launch === 1'b1) begin
                 if (since_launch >= 0) begin
@@ -188,6 +219,7 @@ module skimrail_logic_tb;
                 end
                 since_launch = 0;
                 valid_in_sample = 0;
+                sample_reference = (cal === 1'b1 && cal_done === 1'b1);
                 if (cal === 1'b1) begin
                     cal_launches++;
                 end
@@ -214,13 +246,58 @@ module skimrail_logic_tb;
                 cal_launches = 0;
                 restarted = 1'b1;
                 held_dout = dout;
+                steady = 1'b0;
+                test_above = 1'b0;
+                since_reference = 0;
+            end
+
+            // the sample that ended on this capture edge
+            if (since_launch == 2 && !restart_now && last_done === 1'b1) begin
+                if (last_cal === 1'b1) begin
+                    reference_samples++;
+                    check(valid === 1'b0 && dout === last_dout,
+                          $sformatf("reference sample captured: valid %b, dout %b from %b", valid, dout, last_dout));
+                    if (edge_tracking) begin
+                        if (test_above && presented[3] === 1'b0 && expected_search < 127) begin
+                            expected_search++;
+                        end else if (!test_above && presented[3] === 1'b1 && expected_search > 0) begin
+                            expected_search--;
+                        end
+                        test_above = !test_above;
+                    end
+                    since_reference = 0;
+                end else begin
+                    since_reference++;
+                end
+            end
+
+            // the sample that starts after it
+            if (since_launch == 2 && !restart_now) begin
+                if (!edge_tracking || interval_samples(edge_interval) != steady_interval) begin
+                    steady = 1'b0;
+                end
+                if (cal === 1'b1 && cal_done === 1'b1) begin
+                    check(last_done === 1'b1 && edge_tracking, "reference sample while not tracking");
+                    if (steady) begin
+                        check(since_reference == steady_interval - 1,
+                              $sformatf("reference sample after %0d normal samples, interval %0d", since_reference, steady_interval));
+                    end
+                    steady = edge_tracking;
+                    steady_interval = interval_samples(edge_interval);
+                end else if (steady) begin
+                    check(since_reference < steady_interval - 1,
+                          $sformatf("no reference sample after %0d normal samples, interval %0d", since_reference, steady_interval));
+                end
             end
 
             if (since_launch == 2) begin
+                probe = (test_above && expected_search < 127) ? expected_search + 1 : expected_search;
                 if (edge_override) begin
                     check(code === edge_override_code, $sformatf("code %0d under override %0d", code, edge_override_code));
                 end else if (restart_now) begin
                     check(code === 7'd64, $sformatf("code %0d at the restart", code));
+                end else if (cal === 1'b1 && cal_done === 1'b1) begin
+                    check(code === 7'(probe), $sformatf("code %0d in a reference sample, %0d expected", code, probe));
                 end else if (cal_done === 1'b1) begin
                     check(code === 7'(expected_search), $sformatf("code %0d, search gave %0d", code, expected_search));
                 end
@@ -241,7 +318,7 @@ module skimrail_logic_tb;
             end
 
             if (since_launch == 3) begin
-                check(valid_in_sample == (cal_done === 1'b1 ? 1 : 0),
+                check(valid_in_sample == (cal_done === 1'b1 && !sample_reference ? 1 : 0),
                       $sformatf("%0d valid pulses in a sample", valid_in_sample));
             end
 
@@ -254,7 +331,7 @@ module skimrail_logic_tb;
                 check(cal_fail === last_fail, "cal_fail changed after cal_done");
             end
             if (last_cal === 1'b0 && !restart_now) begin
-                check(cal === 1'b0, "cal asserted again");
+                check(cal === 1'b0 || edge_tracking, "cal asserted again");
             end
 
             if (edge_request && !restart_now) begin
@@ -265,6 +342,7 @@ module skimrail_logic_tb;
         last_done = cal_done;
         last_fail = cal_fail;
         last_cal = cal;
+        last_dout = dout;
     end
 
     // one negative edge, with the monitors done
@@ -305,6 +383,8 @@ module skimrail_logic_tb;
         int cycles;
         int expected;
         int valids_before;
+        int references_before;
+        int references;
 
         target = lane_target;
         mode = lane_mode;
@@ -330,11 +410,16 @@ module skimrail_logic_tb;
         check(cal_fail === (expected == 0 || expected == 127), $sformatf("%s: cal_fail %b", name, cal_fail));
         check(cal === 1'b0, {name, ": cal still asserted"});
 
+        // with tracking on and the lane still, reference samples take the place of some normal ones
         valids_before = normal_valids;
+        references_before = reference_samples;
         repeat (10 * NORMAL_SAMPLES) @(posedge clk);
-        check(normal_valids - valids_before == NORMAL_SAMPLES,
-              $sformatf("%s: %0d valid pulses in %0d samples", name, normal_valids - valids_before, NORMAL_SAMPLES));
-        check(code === 7'(expected), {name, ": code moved in normal samples"});
+        references = reference_samples - references_before;
+        check(normal_valids - valids_before + references == NORMAL_SAMPLES,
+              $sformatf("%s: %0d valid pulses and %0d reference samples in %0d samples", name,
+                        normal_valids - valids_before, references, NORMAL_SAMPLES));
+        check(track_en || references == 0, {name, ": reference samples with tracking off"});
+        check(cal === 1'b1 || code === 7'(expected), {name, ": code moved in normal samples"});
     endtask
 
     // a recalibration request in one cycle of a normal sample, then a run of normal samples
@@ -531,6 +616,152 @@ module skimrail_logic_tb;
         check(cal_done === 1'b1 && cal_fail === 1'b1, "overridden search did not end at code 0 with cal_fail");
     endtask
 
+    function automatic int clamped(input int value);
+        return value < 0 ? 0 : (value > 127 ? 127 : value);
+    endfunction
+
+    function automatic int distance(input int first, input int second);
+        return first > second ? first - second : second - first;
+    endfunction
+
+    // tracking against a lane whose code moves by one every two intervals, up by rise and then down by
+    // fall, each move placed offset samples into its two intervals, then held for four intervals
+    task automatic track_drift(input int start, input int rise, input int fall, input logic [1:0] setting,
+                               input int offset, input string name);
+        int interval;
+        int samples;
+        int references;
+        int references_before;
+        int valids_before;
+        int worst;
+
+        interval = interval_samples(setting);
+        track_interval = setting;
+        track_en = 1'b1;
+        calibrate(start, FOLLOW, {name, ", calibration"});
+
+        wait_cycle(2);
+        references_before = reference_samples;
+        valids_before = normal_valids;
+        samples = 0;
+        worst = 0;
+        for (int move = 0; move < rise + fall + 2; move++) begin
+            for (int place = 0; place < 2 * interval; place++) begin
+                if (place == offset && move < rise + fall) begin
+                    wait_cycle(5);
+                    target += (move < rise) ? 1 : -1;
+                end
+                wait_cycle(2);
+                samples++;
+                if (cal !== 1'b1) begin
+                    worst = distance(int'(code), clamped(target)) > worst ? distance(int'(code), clamped(target)) : worst;
+                    check(distance(int'(code), clamped(target)) <= 1,
+                          $sformatf("%s: code %0d with the lane at %0d", name, code, target));
+                end
+            end
+        end
+        check(cal === 1'b1 || code === 7'(clamped(target)),
+              $sformatf("%s: code %0d after the lane stopped at %0d", name, code, target));
+
+        references = reference_samples - references_before;
+        check(references >= samples / interval - 1 && references <= samples / interval + 1,
+              $sformatf("%s: %0d reference samples in %0d samples", name, references, samples));
+        check(normal_valids - valids_before + references == samples,
+              $sformatf("%s: %0d valid pulses and %0d reference samples in %0d samples", name,
+                        normal_valids - valids_before, references, samples));
+        $display("%s: %0d reference samples in %0d, code at most %0d from the lane", name, references, samples, worst);
+    endtask
+
+    // override while tracking holds the working code and starts no reference sample, though the lane moves
+    task automatic track_override(input string name);
+        int working;
+
+        check(track_en === 1'b1 && cal_done === 1'b1, {name, ": not tracking"});
+        do wait_cycle(2); while (cal !== 1'b0);
+        working = int'(code);
+        check(working == clamped(target), $sformatf("%s: code %0d with the lane at %0d", name, working, target));
+
+        wait_cycle(5);
+        override_code = 7'd17;
+        override_en = 1'b1;
+        target = working + 6;
+        wait_cycle(2);
+        repeat (6 * interval_samples(track_interval)) begin
+            wait_cycle(2);
+            check(cal === 1'b0 && valid === 1'b1 && code === 7'd17,
+                  $sformatf("%s: cal %b, valid %b, code %0d under override", name, cal, valid, code));
+        end
+
+        wait_cycle(5);
+        override_en = 1'b0;
+        wait_cycle(2);
+        check(code === 7'(working) || (cal === 1'b1 && code === 7'(working + 1)),
+              $sformatf("%s: code %0d after the override, %0d before it", name, code, working));
+
+        // six codes at one a reference sample pair, and two intervals of margin
+        repeat (14 * interval_samples(track_interval)) wait_cycle(2);
+        do wait_cycle(2); while (cal !== 1'b0);
+        check(code === 7'(target), $sformatf("%s: code %0d, lane at %0d after the override", name, code, target));
+    endtask
+
+    // a recalibration request in a reference sample of the code above restarts the search, which ends on
+    // the lane's code
+    task automatic track_recalibration(input int jump, input string name);
+        int cycles;
+        int references_before;
+
+        check(track_en === 1'b1 && cal_done === 1'b1, {name, ": not tracking"});
+        target = target + jump;
+        do wait_cycle(2); while (!(cal === 1'b1 && cal_done === 1'b1 && test_above));
+        wait_cycle(5);
+        expected_search = target;
+        recal = 1'b1;
+        tick();
+        recal = 1'b0;
+
+        cycles = 1;
+        while (cal_done === 1'b1 && cycles < 20) begin
+            tick();
+            cycles++;
+        end
+        check(since_launch == 2 && cal === 1'b1 && code === 7'd64,
+              $sformatf("%s: restart in cycle %0d with cal %b and code %0d", name, since_launch, cal, code));
+        while (cal_done !== 1'b1 && cycles < 2 * CAL_LIMIT) begin
+            tick();
+            cycles++;
+        end
+        check(cal_done === 1'b1 && cycles <= RECAL_LIMIT, $sformatf("%s: cal_done %0d cycles after the request", name, cycles));
+        check(code === 7'(target), $sformatf("%s: code %0d, lane at %0d", name, code, target));
+
+        references_before = reference_samples;
+        repeat (3 * interval_samples(track_interval)) wait_cycle(2);
+        check(reference_samples - references_before >= 2, $sformatf("%s: tracking stopped after the search", name));
+    endtask
+
+    // with tracking switched off every sample is a normal one, and the code holds while the lane moves
+    task automatic track_off(input string name);
+        int working;
+        int valids_before;
+
+        check(track_en === 1'b1 && cal_done === 1'b1, {name, ": not tracking"});
+        do wait_cycle(2); while (cal !== 1'b0);
+        working = int'(code);
+        wait_cycle(5);
+        track_en = 1'b0;
+        target = working - 4;
+
+        // a reference sample that has already started ends as one
+        wait_cycle(2);
+        valids_before = normal_valids;
+        repeat (4 * interval_samples(track_interval)) begin
+            wait_cycle(2);
+            check(cal === 1'b0 && valid === 1'b1 && code === 7'(working),
+                  $sformatf("%s: cal %b, valid %b, code %0d with tracking off", name, cal, valid, code));
+        end
+        check(normal_valids - valids_before == 4 * interval_samples(track_interval),
+              $sformatf("%s: %0d valid pulses", name, normal_valids - valids_before));
+    endtask
+
     initial begin : watchdog
         #40ms;
         failures++;
@@ -590,6 +821,18 @@ module skimrail_logic_tb;
 
         override_cases(45);
         recalibrate(88, FOLLOW, 7, "recalibration after an overridden search");
+
+        // tracking at each interval setting, at both ends of the code range, and its interruptions
+        track_drift(40, 6, 6, 2'd0, 1, "tracking every 4th sample");
+        track_override("override while tracking");
+        track_recalibration(30, "recalibration while tracking");
+        track_off("tracking switched off");
+        track_drift(70, 4, 4, 2'd1, 9, "tracking every 16th sample");
+        track_drift(100, 3, 3, 2'd2, 40, "tracking every 64th sample");
+        track_drift(60, 1, 1, 2'd3, 17, "tracking with the fourth interval setting");
+        track_drift(125, 4, 6, 2'd0, 2, "tracking into code 127");
+        track_drift(2, 1, 5, 2'd0, 3, "tracking into code 0");
+        track_en = 1'b0;
 
         if (checks < 180000) begin
             failures++;
