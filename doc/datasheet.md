@@ -15,8 +15,8 @@ their capacitors.
 
 The macro has two parts. The analog core `skimrail` holds the sense array, the lane flip-flops, the delay
 line, the clock buffers and the reference decoupling. The logic top `skimrail_logic` runs the sample
-sequence and the calibration, and adds a lane count, a droop flag, a minimum hold, a recalibration request
-and a code override.
+sequence and the calibration, and adds a lane count, a droop flag, a minimum hold, a recalibration request,
+a code override and a tracking mode that keeps the code on the reference after calibration.
 
 ## Block diagram
 
@@ -63,12 +63,14 @@ separate supply at the level of `vdd`, and the logic's power is not counted in a
 | `recal` | input | 1 | high, one clock | | requests a new search; taken only while `cal_done` is high, acted on at the next capture edge |
 | `override_en` | input | 1 | high | | replaces the search's code at the delay line from the next capture edge |
 | `override_code[6:0]` | input | 7 | binary | | delay code while `override_en` is high |
+| `track_en` | input | 1 | high | | runs reference samples after `cal_done` to keep the code on the reference (see Tracking) |
+| `track_interval[1:0]` | input | 2 | binary | | one reference sample in 4, 16 or 64 samples for 0, 1 and 2; 3 acts as 2 |
 | `droop_level[2:0]` | input | 3 | binary | | `droop` is asserted while the count is below this level; 0 never asserts it |
 | `minimum_read` | input | 1 | high, one clock | | re-arms `minimum` to 7, or to the sample of its valid cycle |
 | `launch` | output | 1 | high | 0 | cycle 0 of every sample |
-| `cal` | output | 1 | high | 1 | lane 3 on `vref` during a search |
+| `cal` | output | 1 | high | 1 | lane 3 on `vref` during a search and in reference samples |
 | `code[6:0]` | output | 7 | binary | 64 | delay code, changes only on a capture edge |
-| `dout[6:0]` | output | 7 | thermometer | 0 | captured lanes, held through a recalibration |
+| `dout[6:0]` | output | 7 | thermometer | 0 | captured lanes, held through a recalibration and in reference samples |
 | `valid` | output | 1 | high, one clock | 0 | cycle 2 of each normal sample |
 | `cal_done` | output | 1 | high | 0 | set at the end of a search, cleared when a recalibration starts |
 | `cal_fail` | output | 1 | high | 0 | the search ended at code 0 or 127; updated at the end of each search |
@@ -184,6 +186,44 @@ keeps its own code, and `code` returns to it at the first capture edge after `ov
 search run under the override sees lane 3 at the override's delay, so its result calibrates nothing. With an
 override above the calibrated code such a search ends at 0 and sets `cal_fail`.
 
+### Tracking
+
+With the code held, the thresholds follow the clean supply and the temperature after calibration. While
+`track_en` is high after `cal_done`, the logic keeps the code on the reference in the background. One sample
+in each interval is a reference sample, in which `cal` is high for the whole sample so that lane 3 runs on
+`vref`. A reference sample captures nothing, so `valid` stays low and `dout`, `count`, `droop` and `minimum`
+hold. The other samples are normal ones.
+
+| `track_interval` | Interval | Normal samples |
+|---|---|---|
+| 0 | 4 samples | 750 kS/s |
+| 1 | 16 samples | 937.5 kS/s |
+| 2 | 64 samples | 984.4 kS/s |
+| 3 | 64 samples, as 2 | 984.4 kS/s |
+
+The search leaves the working code, the largest code at which lane 3 reads 0 on the reference. Reference
+samples test the working code and the code above it in turn, beginning with the working code. The working code
+is lowered by one when lane 3 reads 1 at it, raised by one when lane 3 reads 0 at the code above, and kept
+otherwise, within 0 to 127. At 127 the test of the code above repeats the test of 127. `code` carries the code
+under test during a reference sample and the working code otherwise, and still changes only on a capture edge.
+The first reference sample is the last sample of the first interval after the sample that raised `cal_done`.
+A threshold that drifts by one code every two intervals is followed with at most one code of lag (run L).
+`cal_fail` reports the search alone and is not changed by tracking.
+
+While `override_en` is high no reference sample starts, and the working code, the alternation and the interval
+count hold. The read of a reference sample that ends under the override is dropped. A recalibration request
+restarts the search on the next capture edge, during a reference sample too, and tracking begins again one
+interval after the new `cal_done`. With `track_en` low every sample is a normal one and the logic behaves as
+without the mode. A reference sample that has already started when `track_en` falls ends without a step.
+
+After a calibration at `vdd` = 1.80 V and a step of the clean supply to 1.74 V, tracking at every 4th sample
+must bring the middle lane back within 15 mV of the reference in at most 48 samples (the project's
+`tracking_recovery` row, run K). With the delay line's legs on `vdd` the row is missed. In run K, 16 reference
+samples moved the code from 66 to 58 and the middle lane was still more than 15 mV below the reference. The
+same bench run once outside sign-off with `--references 64`, on the header and netlist of run K, brought the
+middle lane back after 124 samples, at code 50 after 16 steps down. Only the tests of the working code can
+lower it, so the code falls by at most one every 8 samples at this interval.
+
 ## Characteristics
 
 ### Runs
@@ -205,6 +245,7 @@ is given at tt only.
 | B | `make delay-line-typ`, `make lane-dff-typ` (tt) and `make delay-line-codes` (three corners) | schematic |
 | L | `signoff sim signoff/skimrail.toml logic --corner tt`, and the RTL | logic simulation in Icarus |
 | F | `signoff sim signoff/skimrail.toml flow --corner tt` | routed logic layout |
+| K | `signoff sim signoff/skimrail.toml tracking --corner tt` | extracted |
 | A | `signoff run signoff/sense_array.toml` of the sign-off run | drawn sense array |
 | E | `make area-estimate` | schematic, estimate |
 | D | `make model-drift` (tt, code 64 held; `vdd` 1.71, 1.80 and 1.89 V; 0, 27 and 100 C) | model, with two lane bench points on transistors |
@@ -247,7 +288,7 @@ the model moves lane 3 by 0.89 mV for every millivolt of `vdd`, because the dela
 the lanes run from the rail, and by 0.05 mV per C. A lane bench run on transistors at `vdd` = 1.89 V with code
 64 held put lane 3 at 1820.8 mV against the model's 1817.0 mV, and one at 100 C at 1740.2 mV against 1738.9 mV
 (`make model-drift`). A system that moves `vdd` after calibration must request a recalibration, which takes
-at most 100 cycles.
+at most 100 cycles, or run the tracking mode.
 
 ### Calibration and timing
 
@@ -369,23 +410,27 @@ which lie beyond the operating conditions, with a 5 % derate on cells and nets.
 | failed checks of the self-checking bench | 0 | 0 | L |
 | outputs unknown after reset | 0 | 0 | L |
 | violations left by the detailed router | 0 | 0 | F |
-| worst setup slack, slow library | at least 0 | 3.094 ns | F |
-| worst setup slack, fast library | at least 0 | 4.212 ns | F |
-| worst hold slack, slow library | at least 0 | 0.197 ns | F |
-| worst hold slack, fast library | at least 0 | 0.103 ns | F |
-| standard cells, taps and fill not counted | none | 332 | F |
+| worst setup slack, slow library | at least 0 | 3.056 ns | F |
+| worst setup slack, fast library | at least 0 | 4.196 ns | F |
+| worst hold slack, slow library | at least 0 | 0.199 ns | F |
+| worst hold slack, fast library | at least 0 | 0.106 ns | F |
+| standard cells, taps and fill not counted | none | 477 | F |
+
+The logic figures above come from runs L and F on the logic with the tracking mode, which the sign-off run
+did not yet contain. Before the mode the flow placed 332 cells with 3.094 ns and 0.103 ns of worst setup and
+hold slack.
 
 ## Area
 
 | Block | Area | Specification's limit | Run |
 |---|---|---|---|
 | sense array | 11989 um^2 | none | A |
-| logic `skimrail_logic`, core area | 5237.5 um^2 | none | F |
+| logic `skimrail_logic`, core area | 7408.4 um^2 | none | F |
 | delay line | 1153 um^2 | none | E |
 | lane flip-flops, seven | 608 um^2 | none | E |
 | clock buffers | 129 um^2 | none | E |
 | reference decoupling | 13243 um^2 | none | E |
-| total | about 32400 um^2 | none | |
+| total | about 34500 um^2 | none | |
 
 The total adds a drawn, a routed and four estimated figures. The flip-flops, delay line, clock buffers and
 reference decoupling are not drawn. Their areas are estimated by `scripts/area_estimate.py` from the device

@@ -342,3 +342,30 @@ calibrated at 67, 66 and 66 at tt, 17, 17 and 16 at ss_cold and 115, 114 and 114
 middle lane error of the three calibrations fell to 2.78 mV (tt). No run separated which of those changes
 removed the rail-off offset, so the floating `vs` nodes of the other lanes remain a candidate for a later
 review.
+
+## Tracking: one reference sample in five
+
+The first draft of the tracking logic counted only normal samples in its interval count and started a
+reference sample once the count reached the interval. Stepped by hand at every 4th sample, that gives four
+normal samples and then a reference sample, so one sample in five. The count now holds the place of the
+running sample in its interval, the reference sample included, and the reference sample is the last place.
+The logic bench checks the spacing of reference samples at every interval setting, and a scratch copy of the
+sequencer with an interval of five failed it with 155 checks.
+
+## Tracking: a restart that kept the alternation
+
+A scratch copy of the sequencer that left the alternation of the reference tests set across a restart passed
+the first tracking cases of the logic bench. The recalibration case placed its request in whichever reference
+sample came first, which tested the working code, so the flag was already clear when the search restarted.
+The case now waits for a reference sample of the code above, and the same copy failed 24 checks.
+
+## Tracking recovery with the legs on the clean supply
+
+The tracking bench calibrated at code 66 with `vdd` at 1.80 V, then stepped `vdd` to 1.74 V. After its 16
+reference samples the code had fallen to 58 and the middle lane was still more than 15 mV below the reference,
+so the row printed its bound of 68 samples against 48 (`signoff sim signoff/skimrail.toml tracking --corner
+tt`, 154 s of CPU). With 64 reference samples the same bench brought the lane back after 124 samples, at code
+50. The delay line's legs run from `vdd`, so a lower supply slows `cp` and lowers every threshold, and the
+working code can only fall on the tests of the working code itself, one code in 8 samples at this interval. A
+faster rule would not help the row's cause, which is the line's dependence on `vdd`. The regulated legs are the
+fix, and the row stays in the pending list until they land.
