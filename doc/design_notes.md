@@ -366,6 +366,5 @@ reference samples the code had fallen to 58 and the middle lane was still more t
 so the row printed its bound of 68 samples against 48 (`signoff sim signoff/skimrail.toml tracking --corner
 tt`, 154 s of CPU). With 64 reference samples the same bench brought the lane back after 124 samples, at code
 50. The delay line's legs run from `vdd`, so a lower supply slows `cp` and lowers every threshold, and the
-working code can only fall on the tests of the working code itself, one code in 8 samples at this interval. A
-faster rule would not help the row's cause, which is the line's dependence on `vdd`. The regulated legs are the
-fix, and the row stays in the pending list until they land.
+working code can only fall on the tests of the working code itself, one code in 8 samples at this interval. The
+regulated legs are the fix, and the row stays in the pending list until they land.
