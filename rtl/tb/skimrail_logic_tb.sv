@@ -280,13 +280,15 @@ module skimrail_logic_tb;
                     check(last_done === 1'b1 && edge_tracking, "reference sample while not tracking");
                     if (steady) begin
                         check(since_reference == steady_interval - 1,
-                              $sformatf("reference sample after %0d normal samples, interval %0d", since_reference, steady_interval));
+                              $sformatf("reference sample after %0d normal samples, interval %0d",
+                                        since_reference, steady_interval));
                     end
                     steady = edge_tracking;
                     steady_interval = interval_samples(edge_interval);
                 end else if (steady) begin
                     check(since_reference < steady_interval - 1,
-                          $sformatf("no reference sample after %0d normal samples, interval %0d", since_reference, steady_interval));
+                          $sformatf("no reference sample after %0d normal samples, interval %0d",
+                                    since_reference, steady_interval));
                 end
             end
 
@@ -634,6 +636,7 @@ module skimrail_logic_tb;
         int references_before;
         int valids_before;
         int worst;
+        int error;
 
         interval = interval_samples(setting);
         track_interval = setting;
@@ -654,9 +657,9 @@ module skimrail_logic_tb;
                 wait_cycle(2);
                 samples++;
                 if (cal !== 1'b1) begin
-                    worst = distance(int'(code), clamped(target)) > worst ? distance(int'(code), clamped(target)) : worst;
-                    check(distance(int'(code), clamped(target)) <= 1,
-                          $sformatf("%s: code %0d with the lane at %0d", name, code, target));
+                    error = distance(int'(code), clamped(target));
+                    worst = error > worst ? error : worst;
+                    check(error <= 1, $sformatf("%s: code %0d with the lane at %0d", name, code, target));
                 end
             end
         end
@@ -730,7 +733,8 @@ module skimrail_logic_tb;
             tick();
             cycles++;
         end
-        check(cal_done === 1'b1 && cycles <= RECAL_LIMIT, $sformatf("%s: cal_done %0d cycles after the request", name, cycles));
+        check(cal_done === 1'b1 && cycles <= RECAL_LIMIT,
+              $sformatf("%s: cal_done %0d cycles after the request", name, cycles));
         check(code === 7'(target), $sformatf("%s: code %0d, lane at %0d", name, code, target));
 
         references_before = reference_samples;
