@@ -243,6 +243,7 @@ sign-off run named under "Results".
 | `vref_decap_left_out.patch` | the reference decoupling left out of the core | middle_lane_error (thresholds, extracted) | 28.9 mV to 45.7 mV |
 | `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble_slow_high_supply (crossings, extracted) | 2 and 3 codes |
 | `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) | no match |
+| `tracking_step_dropped.patch` | the tracking branch of the sequencer's next-code logic repeats the search's step range, so no tracking step is applied | sequencer_bench (logic) | 2580 failed checks (`signoff sim` on a patched copy) |
 | `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.16 and -2.55 LSB at two corners |
 
 With both of lane 3's headers on while `cal` is high, the rail drives the reference pin through them, so the
@@ -340,6 +341,8 @@ OpenROAD flow hardens.
 | `override_code[6:0]` | input | 7 | binary | | delay code while `override_en` is high |
 | `droop_level[2:0]` | input | 3 | binary | | `droop` is asserted while the count is below this level; 0 never asserts it |
 | `minimum_read` | input | 1 | high, one clock | | re-arms `minimum` to 7, or to the sample of its valid cycle |
+| `track_en` | input | 1 | high | | after `cal_done`, runs one reference sample an interval to keep the code on the reference |
+| `track_interval[1:0]` | input | 2 | binary | | a reference sample every 4, 16 or 64 samples for 0, 1 and 2; 3 acts as 2 |
 | `launch` | output | 1 | high | 0 | cycle 0 of every sample |
 | `cal` | output | 1 | high | 1 | lane 3 on `vref` during a search |
 | `code[6:0]` | output | 7 | binary | 64 | delay code, changes only on a capture edge |
@@ -356,6 +359,13 @@ thermometer code. A recalibration request reruns the settling sample and the sev
 reset, and `cal_done` returns at most 100 cycles after the request. Meanwhile `dout`, `count`, `droop` and
 `minimum` hold and `valid` stays low. The override replaces the search's code at the delay line from the next
 capture edge, for test.
+
+With `track_en` high after `cal_done`, one sample in each interval is a reference sample: `cal` is high for the
+whole sample, `valid` stays low and `dout` holds. Reference samples test the working code (the largest code at
+which lane 3 reads 0 on `vref`) and the code above it in turn, and move the working code by one only on a read
+that shows it wrong. The override freezes tracking, a recalibration request restarts the search, and with
+`track_en` low the logic behaves as without the mode. The datasheet's section "Tracking" gives the rule in
+full.
 
 ## Operation
 
