@@ -243,6 +243,7 @@ def main():
             figures.update(measure.calibration_figures(codes, by_code, bench.vref))
             figures["bubbles"] = bubbles
             figures["code"] = code
+            figures["code_margin"] = measure.code_margin(codes.values())
         else:
             thresholds = run_mismatch(bench, TYPICAL_CODE)
             figures = measure.threshold_figures(thresholds, bench.vref)

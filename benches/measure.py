@@ -237,6 +237,37 @@ def cal_cycles(clock_rises, release, done):
     return sum(1 for edge in clock_rises if release < edge <= done)
 
 
+def slopes(lower, upper, span):
+    """Each lane's threshold change from the lower to the upper condition, per unit of the span between them."""
+    for name, thresholds in (("lower", lower), ("upper", upper)):
+        if len(thresholds) != LANES:
+            raise MeasureError(f"{len(thresholds)} {name} thresholds, {LANES} expected")
+        if not all(math.isfinite(threshold) for threshold in thresholds):
+            raise MeasureError(f"{name} thresholds {thresholds}")
+    if not math.isfinite(span) or span == 0:
+        raise MeasureError(f"span of {span}")
+    return [(high - low) / span for low, high in zip(lower, upper)]
+
+
+def worst_lane(values):
+    """The lane whose value has the largest magnitude; the lower lane where two tie."""
+    if len(values) != LANES or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"lane values {values}")
+    return max(range(LANES), key=lambda lane: (abs(values[lane]), -lane))
+
+
+def code_margin(codes, bits=7):
+    """Least distance of the calibrated codes from the ends of the search, 0 and the full code."""
+    codes = list(codes)
+    if not codes:
+        raise MeasureError("no calibrated code")
+    full = (1 << bits) - 1
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= full:
+            raise MeasureError(f"code {code!r} is not a code of {bits} bits")
+    return min(min(code, full - code) for code in codes)
+
+
 def print_figures(figures):
     """Figures as signoff reads them, one "name = value" line each."""
     for name, value in figures.items():

@@ -62,3 +62,48 @@ def test_one_case_runs_alone(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings, "run_case", fake)
     assert crossings.main(["--case", "fast_low"]) == 0
     assert ran == [("ff_hot", 1.71)]
+
+
+def test_calibration_runs_the_four_other_crossings_and_judges_the_nearest_end(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    codes = {"slow_hot_high": 71, "fast_cold_low": 48, "slow_low_rc": 28, "fast_high_rc": 120}
+    ran = []
+
+    def fake(corner, vdd, netlist, work):
+        ran.append((corner, vdd))
+        return 0, {"code": float(codes[corner]), "samples": 7.0}
+    monkeypatch.setattr(crossings, "run_calibration", fake)
+    assert crossings.main(["--calibration"]) == 0
+    assert sorted(ran) == sorted((name, None) for name in codes)
+    printed = crossings.parse(capsys.readouterr().out)
+    assert printed["slow_low_rc_code"] == 28
+    assert printed["code_margin"] == 7
+    codes["fast_high_rc"], codes["slow_low_rc"] = 28, 120
+    assert crossings.main(["--calibration"]) == 0
+    assert crossings.parse(capsys.readouterr().out)["code_margin"] == 7
+    codes["fast_cold_low"] = 127
+    assert crossings.main(["--calibration"]) == 0
+    assert crossings.parse(capsys.readouterr().out)["code_margin"] == 0
+
+
+def test_calibration_with_a_case_missing_its_code_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake(corner, vdd, netlist, work):
+        return (0, {"samples": 7.0}) if corner == "slow_low_rc" else (0, {"code": 60.0})
+    monkeypatch.setattr(crossings, "run_calibration", fake)
+    assert crossings.main(["--calibration"]) == 1
+    assert "code_margin" not in capsys.readouterr().out
+
+
+def test_calibration_alone_without_inputs_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    assert crossings.main(["--calibrate-here"]) == 1

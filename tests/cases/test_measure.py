@@ -233,3 +233,54 @@ def test_offsets_reject_missing_or_garbled_input():
 def test_figures_printed_one_line_each(capsys):
     measure.print_figures({"mid_error_mv": 1.23456, "bubbles": 0, "code": 65})
     assert capsys.readouterr().out == "mid_error_mv = 1.2346\nbubbles = 0\ncode = 65\n"
+
+
+def test_slopes_per_unit_of_span_in_both_signs():
+    lower = [1.62 + 0.04 * lane for lane in range(7)]
+    upper = [volts + 0.036 for volts in lower]
+    upper[5] = lower[5] - 0.012
+    found = measure.slopes(lower, upper, 0.04)
+    assert found[0] == pytest.approx(0.9)
+    assert found[5] == pytest.approx(-0.3)
+    # the ends swapped give the same slopes
+    assert measure.slopes(upper, lower, -0.04) == pytest.approx(found)
+    assert measure.slopes(lower, upper, 100.0)[0] * 1e3 == pytest.approx(0.36)
+
+
+def test_slopes_reject_missing_or_garbled_input():
+    lower = [1.62 + 0.04 * lane for lane in range(7)]
+    with pytest.raises(MeasureError):
+        measure.slopes(lower[:6], lower, 0.04)
+    with pytest.raises(MeasureError):
+        measure.slopes(lower, lower[:3] + [float("nan")] + lower[4:], 0.04)
+    with pytest.raises(MeasureError):
+        measure.slopes(lower, lower, 0.0)
+
+
+def test_worst_lane_by_magnitude_in_either_order():
+    values = [0.1, -0.2, 0.05, 0.0, 0.15, -0.41, 0.4]
+    assert measure.worst_lane(values) == 5
+    assert measure.worst_lane([-value for value in values]) == 5
+    assert measure.worst_lane(list(reversed(values))) == 1
+    values[6] = 0.42
+    assert measure.worst_lane(values) == 6
+    with pytest.raises(MeasureError):
+        measure.worst_lane(values[:6])
+    with pytest.raises(MeasureError):
+        measure.worst_lane(values[:6] + [float("nan")])
+
+
+def test_code_margin_from_either_end():
+    assert measure.code_margin([66, 65, 67]) == 60
+    assert measure.code_margin([17, 16, 114]) == 13
+    assert measure.code_margin([114, 16]) == 13
+    assert measure.code_margin([1, 126]) == 1
+    assert measure.code_margin([126, 40]) == 1
+    assert measure.code_margin([0, 60]) == 0
+    assert measure.code_margin([60, 127]) == 0
+
+
+def test_code_margin_rejects_missing_or_garbled_codes():
+    for codes in ([], [65, 128], [-1], [65.0], ["65"], [True]):
+        with pytest.raises(MeasureError):
+            measure.code_margin(codes)
