@@ -18,15 +18,15 @@ MIDDLE = lanes.MIDDLE
 SUPPLY_STEP = 0.020
 COLD_C = 0.0
 HOT_C = 100.0
-# lane 3 is bracketed in 4 mV steps, every other lane in 2 mV steps from the shift of the lanes found before
+# lane 3 is bracketed in 4 mV steps, every other lane in 1 mV steps from the shift of the lanes found before
 MIDDLE_STEP = 0.004
-NEAR_STEP = 0.002
+NEAR_STEP = 0.001
 # 1 mV on each end is 0.025 mV/mV over the 40 mV supply span and 0.01 mV/C over the 100 C span
 RESOLUTION = 0.001
 ORDER = [3, 2, 4, 1, 5, 0, 6]
 # the supply at the pin may differ from the source by the drop across the 0.5 ohm feed
 SUPPLY_TOLERANCE = 0.005
-# the delay line's edge moves by about a fifth between 0 C and 100 C, so a change below this share means that
+# the delay line's edge moved by 9% between 0 C and 100 C at typical, so a change below this share means that
 # the temperature never reached the devices
 LEAST_EDGE_CHANGE = 0.01
 
@@ -42,6 +42,47 @@ def predicted_shift(lane, shifts):
     return shifts[near] + (shifts[near] - shifts[far]) * (lane - near) / (near - far)
 
 
+def threshold_near(bench, lane, code, guess, step, resolution=None, shifts=6):
+    """One lane from a guess: a bracket of the resolution centred on the guess, widened outwards in doubling
+    steps until the lane flips inside it, then bisected to the resolution.
+
+    The threshold is the final midpoint, moved by the mean difference between the die-side rail and the
+    stimulus over every sample of the lane."""
+    resolution = resolution or RESOLUTION
+    offsets = []
+
+    def reads_one(rail):
+        bits, die_rail = bench.sample(rail, code)
+        offsets.append(die_rail - rail)
+        return bits[lane] == 1
+
+    low, high = guess - 0.5 * resolution, guess + 0.5 * resolution
+    if reads_one(low):
+        high = low
+        for _ in range(shifts):
+            low = high - step
+            if not reads_one(low):
+                break
+            high, step = low, 2 * step
+        else:
+            raise measure.MeasureError(f"lane {lane} still reads 1 at {low:.4f} V")
+    elif not reads_one(high):
+        for _ in range(shifts):
+            low, high = high, high + step
+            if reads_one(high):
+                break
+            step *= 2
+        else:
+            raise measure.MeasureError(f"lane {lane} still reads 0 at {high:.4f} V")
+    while high - low > resolution * (1 + 1e-6):
+        middle = 0.5 * (low + high)
+        if reads_one(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high) + sum(offsets) / len(offsets)
+
+
 def lane_thresholds(bench, code, reference, middle_guess):
     """Every lane at the held code, lane 3 first from its guess and the others from the reference moved."""
     found = {}
@@ -51,7 +92,7 @@ def lane_thresholds(bench, code, reference, middle_guess):
         else:
             shifts = {done: found[done] - reference[done] for done in found}
             guess, step = reference[lane] + predicted_shift(lane, shifts), NEAR_STEP
-        found[lane] = bench.threshold_near(lane, code, guess, step, RESOLUTION)
+        found[lane] = threshold_near(bench, lane, code, guess, step)
     return [found[lane] for lane in range(LANES)]
 
 

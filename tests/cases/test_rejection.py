@@ -144,3 +144,31 @@ def test_missing_corner_or_inputs_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     assert rejection.main() == 1
+
+
+class OneLane:
+    """Lane 0 flips at a known rail; the die-side rail sits 2 mV below the stimulus."""
+
+    def __init__(self, flip):
+        self.flip = flip
+        self.samples = 0
+
+    def sample(self, rail, code):
+        self.samples += 1
+        return [int(rail - 0.002 > self.flip)] + [0] * 6, rail - 0.002
+
+
+@pytest.mark.parametrize("miss", [0.0003, -0.0004, 0.0012, -0.0013, 0.0071, -0.0254])
+def test_a_lane_is_found_to_the_resolution_from_either_side(miss):
+    bench = OneLane(1.7013)
+    found = rejection.threshold_near(bench, 0, 66, 1.7013 + 0.002 + miss, 0.001)
+    assert found == pytest.approx(1.7013, abs=0.5 * rejection.RESOLUTION + 1e-9)
+    if abs(miss) < 0.0005:
+        assert bench.samples == 2
+
+
+def test_a_lane_that_never_flips_fails():
+    with pytest.raises(measure.MeasureError, match="still reads 0"):
+        rejection.threshold_near(OneLane(2.5), 0, 66, 1.70, 0.001)
+    with pytest.raises(measure.MeasureError, match="still reads 1"):
+        rejection.threshold_near(OneLane(0.5), 0, 66, 1.70, 0.001)
