@@ -42,13 +42,12 @@ def predicted_shift(lane, shifts):
     return shifts[near] + (shifts[near] - shifts[far]) * (lane - near) / (near - far)
 
 
-def threshold_near(bench, lane, code, guess, step, resolution=None, shifts=6):
+def threshold_near(bench, lane, code, guess, step, resolution=RESOLUTION, shifts=6):
     """One lane from a guess: a bracket of the resolution centred on the guess, widened outwards in doubling
     steps until the lane flips inside it, then bisected to the resolution.
 
     The threshold is the final midpoint, moved by the mean difference between the die-side rail and the
     stimulus over every sample of the lane."""
-    resolution = resolution or RESOLUTION
     offsets = []
 
     def reads_one(rail):
@@ -184,8 +183,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or str(lanes.ROOT / "build" / "rejection")
     pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        print("rejection: SIGNOFF_CORNER is not set", file=sys.stderr)
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        temperature = None
+    if not corner or temperature is None:
+        print("rejection: SIGNOFF_CORNER or SIGNOFF_TEMP is missing or garbled", file=sys.stderr)
         return 1
     try:
         bench = lanes.LaneBench(folder)
@@ -195,7 +198,7 @@ def main():
 
         # temperature drift is judged at typical alone, from a calibration at the corner's 27 C
         if corner == "tt":
-            figures.update(run_temperature(bench, code, float(os.environ.get("SIGNOFF_TEMP", "27"))))
+            figures.update(run_temperature(bench, code, temperature))
     except (SimulationError, measure.MeasureError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

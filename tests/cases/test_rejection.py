@@ -139,8 +139,12 @@ def test_shift_on_the_line_through_the_nearest_lanes():
 def test_missing_corner_or_inputs_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert rejection.main() == 1
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert rejection.main() == 1
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     assert rejection.main() == 1
@@ -172,3 +176,16 @@ def test_a_lane_that_never_flips_fails():
         rejection.threshold_near(OneLane(2.5), 0, 66, 1.70, 0.001)
     with pytest.raises(measure.MeasureError, match="still reads 1"):
         rejection.threshold_near(OneLane(0.5), 0, 66, 1.70, 0.001)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_temperature_drift_only_at_typical(monkeypatch, tmp_path, capsys, corner):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(rejection.lanes, "LaneBench", lambda folder: FakeLanes(SLOPES, DRIFTS, calibrated_code=66))
+    assert rejection.main() == 0
+    printed = capsys.readouterr().out
+    assert "code = 66\n" in printed
+    assert "supply_rejection_mv_per_mv = " in printed
+    assert ("temperature_drift_mv_per_c = " in printed) == (corner == "tt")
