@@ -356,11 +356,11 @@ schematic blocks around the extracted array) missed the supply row at every corn
 | ss_cold | 17 | 0.875 mV/mV | 1.075 mV/mV | 1.175 mV/mV | 82 | 315 s |
 | ff_hot | 114 | 0.675 mV/mV | 0.800 mV/mV | 0.850 mV/mV | 77 | 242 s |
 
-The starved legs of the delay line draw from `vdd`, so a higher clean supply brings `cp` earlier, and each lane
-must then be faster to win, which needs a higher rail. The slope grows from lane 0 to lane 6 because the span
-of the lanes grows with the same supply. The fix is the regulated common source of the legs, and the row stays
-pending until it is in. The tt figures include the temperature points, which held the worst drift to
+The starved legs of the delay line draw from `vdd`, so a higher clean supply brings `cp` earlier, and each
+lane must then be faster to win, which needs a higher rail. The slope grows from lane 0 to lane 6 because the
+span of the lanes grows with the same supply. The fix is the regulated common source of the legs, and the row
+stays pending until it is in. The tt figures include the temperature points, which held the worst drift to
 0.314 mV/C (lane 6, limit 0.33 mV/C), with lane 0 at −0.216 mV/C and lane 3 at 0.044 mV/C. The figure's
-resolution is 0.01 mV/C, and the run at tt on 825c1d1, with a coarser bracket, gave 0.323 mV/C on the same lane, so
-the margin is small. `cp` came 5.93 ns after the launch at 0 C and 5.40 ns at 100 C, which shows that the
-temperature set in the loaded circuit reached the devices.
+resolution is 0.01 mV/C, and the run at tt on 825c1d1, with a coarser bracket, gave 0.323 mV/C on the same
+lane, so the margin is small. `cp` came 5.93 ns after the launch at 0 C and 5.40 ns at 100 C, which shows that
+the temperature set in the loaded circuit reached the devices.
