@@ -390,3 +390,16 @@ stays pending until it is in. The tt figures include the temperature points, whi
 resolution is 0.01 mV/C, and the run at tt on 825c1d1, with a coarser bracket, gave 0.323 mV/C on the same
 lane, so the margin is small. `cp` came 5.93 ns after the launch at 0 C and 5.40 ns at 100 C, which shows that
 the temperature set in the loaded circuit reached the devices.
+
+## Sign-off cost: what a looser truncation error would cost
+
+A looser truncation error was tried once more as a cheaper sample, on the thresholds deck at tt (extracted
+array, code 66, eight samples at rails from 1.66 V to 1.80 V). At `trtol=1` the samples took 2451 time points
+and `cp` crossed 0.9 V at 8775.2 ps to 8778.6 ps. At `trtol=3` they took 1622 points, and `cp` came 32 ps
+earlier and scattered over 12 ps. At `trtol=7` they took 1115 points, and `cp` came 80 ps earlier and
+scattered over 47 ps, about 3 mV of lane threshold. The slow ramps of the delay line set the error, so the
+setting stays at 1. The savings kept instead are device counts and sample counts: the reference decoupling is
+one kit device with `m=68` in place of 68 instances (about 12% of a lane sample, the same `cp` edges), the
+system deck judges power over two samples and ends at 25.6 us, the two supply crossings are a bench each so
+that the bubble fault reruns one, the model bench runs its transistor lanes only at typical, where
+model_agreement is judged, and lanes at a second code are bisected to 0.5 mV.
