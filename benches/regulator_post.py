@@ -86,13 +86,13 @@ def loop_figures(frequencies, gain):
 def startup_time(times, supply, level):
     """Time from the supply reaching 1.71 V until the level stays within 0.25% of its settled value, in s.
 
-    A supply that ends below 1.71 V counts from the moment it reaches its own final value."""
+    The supply is read 0.1 mV short of 1.71 V, so that a ramp that ends at 1.71 V counts from its end."""
     if not len(times) == len(supply) == len(level) or len(times) < 2:
         raise MeasureError("start-up columns differ in length")
     end = times[-1]
     if end - times[0] <= 2 * FINAL_WINDOW_S:
         raise MeasureError("start-up run too short")
-    target = min(STARTUP_SUPPLY_V, supply[-1]) - 1e-4
+    target = STARTUP_SUPPLY_V - 1e-4
     reached = next((time for time, volts in zip(times, supply) if volts >= target), None)
     if reached is None:
         raise MeasureError(f"the supply never reached {target:.4f} V")
