@@ -31,12 +31,18 @@ cload_p p 0 1.1p
 cload_cp cp 0 35f
 
 .csparam half={vdd/2}
-.options method=gear reltol=1e-4
+* a tight truncation error, as in the lane benches: with the default the slow ramps moved cp by 11 ps (0.3
+* LSB) at ss_cold in the one sample whose time steps followed a change of code
+.options method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
 save v(launch) v(cp) v(legs)
 tran 1n 11u 0 5n
+meas tran legs_idle find v(legs) at=1.002e-6
+meas tran legs_low min v(legs) from=1.003e-6 to=1.1e-6
+let legs_dip_mv = (legs_idle - legs_low) * 1e3
+echo "legs_dip_mv = $&legs_dip_mv"
 compose codes values 0 0 0 64 64 64 127 127 127 64 0
 foreach sample 0 1 2 3 4 5 6 7 8 9 10
   let start = $sample * 1e-6

@@ -342,3 +342,84 @@ calibrated at 67, 66 and 66 at tt, 17, 17 and 16 at ss_cold and 115, 114 and 114
 middle lane error of the three calibrations fell to 2.78 mV (tt). No run separated which of those changes
 removed the rail-off offset, so the floating `vs` nodes of the other lanes remain a candidate for a later
 review.
+
+## Leg regulator: decoupling on the wrong pins
+
+The first regulator put its nfet decoupling in with the drain on the regulated node and the gate on `vss`, so
+the node had about 90 fF where 20 pF was meant (an ac run of the device alone at tt). A sample's ramps then
+pulled the node down by 275 mV. The gate is now on the node, with drain, source and body on `vss`.
+
+## Leg regulator: phase margin of a high-gain amplifier
+
+With 1 um devices in its error amplifier, the amplifier's gain of about 100 put its output pole below the
+crossover that the 20 pF decoupling sets, and the node rang at about 3 MHz after start-up. The loop gain,
+opened at the sense gate, gave 27 degrees of phase margin at 1.5 MHz (tt). Devices of 0.3 um hold the gain
+near 30 and a tail of twice the bias current moves the output pole up, which gave 81 degrees at 1.1 MHz
+(`regulator_loop` deck, tt).
+
+## Leg regulator: legs that lose weight at ff_hot
+
+Legs of w 2 um and l 2 um at the regulated level kept T(64) near its old value, but the delay line's
+block deck at codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 showed bits 0 to 3 at 0.68 to 0.85 of their weight
+at ff_hot against 0.96 to 1.11 at ss_cold, a step of 5.8 LSB at code 64. Each stage's source node, charged
+to the legs' level between samples, shares its charge with the ramp when the switch closes, and twice the
+leg width doubles that charge against the same current. Two other arrangements were simulated and dropped.
+A code switch in series with each bit's legs sits at the ramp's level, where it hardly conducts, and took
+bits 0 to 2 down to a third of their weight. A stage switch between the regulated node and the legs' sources
+made the ramp dip to -0.3 V as the legs' channels formed, and T(0) grew to 13 ns. The legs are now w 1.2 um
+and l 1 um, which carry the same current on half the drain area, and the receivers run from the legs node
+so the legs stay in saturation up to the receivers' trip point. The same deck then gave weights of 0.94 to
+1.16 at every corner and a step at code 64 of 0.8 LSB (ff_hot) and 1.3 LSB (tt).
+
+## Leg regulator: a code change that the node could not shed
+
+With the legs at w 2 um and l 2 um, a change of code 0 to 64 turned seven legs off, and the charge left in
+their channels raised the node by 11 mV (tt). The pass device cannot pull the node down, and the bias
+current of 0.32 uA took the rest of the sample to remove it, so the next launch still saw 1.7 mV, about one
+LSB of delay. The narrower legs hold about a third of that charge, and the bias pmos from the node now draws
+0.46 uA. The `code_settling` deck at tt then gave at most 0.006 LSB.
+
+## Leg regulator: start-up overshoot
+
+With the supply rising from 0 V to 1.8 V in 1 us, the node overshot by 18 mV while the amplifier's output
+slewed back, and the 0.32 uA bias current then needed 1.2 us to bring it inside 0.25 % (`regulator_startup`
+deck, tt). A diode clamp on the pass gate limited the overshoot but also the charging current, and the node
+reached its level only 2.2 us after the supply. The larger bias current of the entry above, with the level
+shifts' and the tail's currents halved against it, settles in 0.58 us at tt.
+
+## Code settling: time steps after a change of code
+
+The first `code_settling` run at ss_cold put the first sample after the change from 64 to 127 at 0.32 LSB
+(11 ps) from the held samples, with the node back at its level to 0.01 mV. The ramps of the line are slow at
+ss_cold, and with ngspice's default truncation error the sample whose time steps followed the change landed
+`cp` elsewhere than the repeating samples did. The deck now runs with trtol=1, as the lane benches do, and
+the same sample then differs by 0.02 ps.
+
+## Leg regulator
+
+The starved legs of the delay line and its receivers run from `legs`, a node held at about 1.57 V by the
+regulator `cells/leg_regulator.spice`, so the clean supply no longer moves `cp`. The regulator's level is
+`vref` shifted down by an nfet's gate voltage and back up by an lvt nfet's at a quarter of its current
+density, about 0.17 V below `vref`. The two gate voltages drift alike, so the level moves by -0.06 mV/K at tt
+and by about 4 mV over the three corners, and `vref` only sees a gate. An nmos-input amplifier compares the
+two shifted levels and drives a pmos pass device from `vdd`, and a single nfet gate of 250 um by 10 um (about
+20 pF) decouples the node. The amplifier's bias comes from a long pmos on the node itself, which is also the
+node's only steady load, and a small pmos from `vdd` starts it. With `vref` at 0 V the pass device is off and
+the start-up pmos holds the node at 0.56 V to 0.83 V, with at most 1.5 uA from `vdd` (operating points of the
+regulator and the line at the three corners), so the legs hardly conduct and lane 3 reads 0 at every code.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| level | 1.573 V | 1.576 V | 1.566 V | `regulator_startup`, settled level |
+| level against temperature | -0.06 mV/K | | | operating points of the regulator alone with 0.4 uA of load at 0 C, 27 C and 100 C |
+| level against `vdd`, 1.71 V to 1.95 V | at most 0.002 mV/mV | at most 0.001 mV/mV | at most 0.005 mV/mV | the same, `vdd` swept |
+| quiescent current from `vdd` | 1.0 uA (1.8 uW) | | | the same, less the load |
+| phase margin, crossover | 72 deg, 1.8 MHz | 69 deg, 1.8 MHz | 73 deg, 2.1 MHz | `regulator_loop` |
+| start-up, worst of discharged and precharged | 0.58 us | 0.47 us | 0.49 us | `regulator_startup` |
+| dip from one sample's ramps | 22.6 mV | 26.0 mV | 20.0 mV | `code_settling` |
+| first sample after a change of code | 0.022 LSB | 0.001 LSB | 0 LSB | `code_settling` |
+
+The dip comes back long before the next launch, so every sample starts from the same level. The budget line
+of the power table grows by the regulator's 1.8 uW, about 0.8 uW above the 1 uW planned, because a smaller
+bias current left the node 18 mV high for 1.2 us after start-up. The legs' own charge, about 0.5 pC a sample,
+was drawn from `vdd` before and still is, through the pass device.

@@ -2,21 +2,26 @@
 
 ## Design
 
-The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1 um, l 2 um, the sense pfet's length) charge a source node from `vdd`. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver of about 1 um² a device turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
+The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1.2 um, l 1 um) charge a source node from `legs`, the node that the leg regulator holds at about 1.57 V. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver of about 1 um² a device, also on `legs`, turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
 
 | Stage | Legs on | Legs switched by the code | MIM load | Step when set |
 |---|---|---|---|---|
 | base | 4 | none | 5 units and a 1.0 um trim | none |
-| bit 0 | 5 | 1 | 1 unit and a 1.02 um trim | 1 LSB |
+| bit 0 | 5 | 1 | 1 unit | 1 LSB |
 | bit 1 | 6 | 1 | 5 units | 2 LSB |
 | bit 2 | 3 | 1 | 2 units | 4 LSB |
 | bit 3 | 4 | 2 | 6 units | 8 LSB |
 | bit 4 | 3 | 3 | 6 units | 16 LSB |
 | bit 5 | 2 | 4 | 5 units and a 1.34 um trim | 32 LSB |
-| bit 6 | 1 | 7 | 3 units and a 1.6 um trim | 64 LSB |
+| bit 6 | 1 | 7 | 3 units and a 1.45 um trim | 64 LSB |
 
-T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps. The count
-is set so that the calibrated codes of the slow and fast corners sit inside 10 to 117.
+T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps, or with
+the legs' common width. The legs' width is set so that the calibrated codes of the slow and fast corners sit
+inside 10 to 117 with about the same room on either side.
+
+The legs are half the sense pfet's length. At the regulated level a leg of 2 um length needs twice the width
+for the same current, and the larger drain charge on each source node, shared with the ramp when the switch
+closes, made the short stages of bits 0 to 3 lose up to a third of their weight at ff_hot (design notes).
 
 The clock buffers hold the clock receiver (two inverters), the P driver (three inverters, 14 um of nmos on `p`), the CP driver and the header gate drivers. The header gate drivers have strong pull-ups and weak pull-downs, so a header is turned off before the other one of lane 3 is turned on.
 
