@@ -368,8 +368,8 @@ A code switch in series with each bit's legs sits at the ramp's level, where it 
 bits 0 to 2 down to a third of their weight. A stage switch between the regulated node and the legs' sources
 made the ramp dip to -0.3 V as the legs' channels formed, and T(0) grew to 13 ns. The legs are now w 1.2 um
 and l 1 um, which carry the same current on half the drain area, and the receivers run from the legs node
-so the legs stay in saturation up to the receivers' trip point. The same deck then gave weights of 0.94 to
-1.16 at every corner and a step at code 64 of 0.8 LSB (ff_hot) and 1.3 LSB (tt).
+so the legs stay in saturation up to the receivers' trip point. `make delay-line-codes` on all 128 codes then gave
+steps from 0.10 to 1.25 LSB at tt, 0.63 to 1.76 LSB at ss_cold and -0.48 to 1.25 LSB at ff_hot.
 
 ## Leg regulator: a code change that the node could not shed
 
@@ -407,6 +407,8 @@ two shifted levels and drives a pmos pass device from `vdd`, and a single nfet g
 node's only steady load, and a small pmos from `vdd` starts it. With `vref` at 0 V the pass device is off and
 the start-up pmos holds the node at 0.56 V to 0.83 V, with at most 1.5 uA from `vdd` (operating points of the
 regulator and the line at the three corners), so the legs hardly conduct and lane 3 reads 0 at every code.
+The system deck at tt with `vref` at 0 V (`signoff sim signoff/skimrail.toml system --corner tt --at vref=0`)
+ended the search at code 127 and raised `cal_fail`, and every lane then read 0.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -423,3 +425,9 @@ The dip comes back long before the next launch, so every sample starts from the 
 of the power table grows by the regulator's 1.8 uW, about 0.8 uW above the 1 uW planned, because a smaller
 bias current left the node 18 mV high for 1.2 us after start-up. The legs' own charge, about 0.5 pC a sample,
 was drawn from `vdd` before and still is, through the pass device.
+
+With the code held from a calibration at 1.80 V (code 62, tt), lanes 0, 3 and 6 moved by at most 0.091 mV per
+mV of `vdd` when it was moved by 20 mV either way (lane 6 at 1.78 V; lanes 0 and 3 at most 0.009 mV/mV),
+against 0.76 to 1.04 mV/mV with the legs on `vdd`. The run was the thresholds bench's own lane sample and
+bisection to 0.2 mV, driven by a short script outside sign-off; the supply rejection row itself is not yet
+written.

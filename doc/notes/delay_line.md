@@ -32,28 +32,29 @@ with the kit's corner models.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T(0) | 3.60 ns | 6.11 ns | 2.29 ns |
-| T(64) | 5.65 ns | 9.49 ns | 3.58 ns |
-| T(127) | 7.64 ns | 12.78 ns | 4.82 ns |
-| mean LSB, % of T(64) | 0.563 | 0.553 | 0.557 |
-| smallest step | −0.17 LSB (code 96) | −0.33 LSB (code 96) | 0.63 LSB |
-| largest step | 1.38 LSB | 1.15 LSB | 2.51 LSB (code 32) |
+| T(0) | 4.21 ns | 5.82 ns | 3.01 ns |
+| T(64) | 5.80 ns | 8.07 ns | 4.04 ns |
+| T(127) | 7.34 ns | 10.23 ns | 5.03 ns |
+| mean LSB, % of T(64) | 0.424 | 0.431 | 0.393 |
+| smallest step | 0.10 LSB (code 96) | 0.63 LSB (code 96) | −0.48 LSB (code 96) |
+| largest step | 1.25 LSB (code 64) | 1.76 LSB (code 64) | 1.25 LSB (code 27) |
 | no step below −1 LSB | yes | yes | yes |
 
 | Figure at tt | Value |
 |---|---|
 | launch rising to `p` falling | 0.260 ns |
 | `p` fall, 90% to 10% | 293 ps |
-| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.49 µW |
+| delay line with its regulator, CP driver and flip-flop clocks, one sample at code 64 | 3.13 µW |
+| the same with the line idle, mostly the regulator's bias | 1.82 µW |
 | P and CP drivers with their loads | 3.98 µW |
 | clock receiver at 10 MHz | 3.12 µW |
 
 ## Open points
 
-- The line runs from `vdd` while lane 3 is calibrated at 1.74 V, so T(64) moves by x1.68 at ss_cold and x0.64
-  at ff_hot against about x1.24 and x0.78 for the lanes. With the larger sense pfet the whole circuit
-  calibrates at code 24 at ss_cold, 69 at tt and 111 at ff_hot, and at 30 to 99 at the six crossings
-  (`scripts/system_run.py`, `make crossing-system`).
+- With the legs on the regulated node, T(64) moves by x1.39 at ss_cold and x0.70 at ff_hot against about
+  x1.24 and x0.78 for the lanes, and the thresholds bench calibrates at codes 34 to 35 at ss_cold, 61 to 63 at
+  tt and 99 to 100 at ff_hot (`signoff sim signoff/skimrail.toml thresholds`, schematic line, extracted array).
+  The six crossings were not rerun with the regulated line.
 - In its set state bit 6 keeps a single 2 um^2 leg, and its receiver sees the slowest ramp of the line. The
   share study puts about 1.1 mV of every lane's sigma on that leg and about 1.4 mV on the receivers (seeds 1
   to 8). Two changes to the bit-6 stage were tried and dropped, because the step at code 64 stopped tracking
