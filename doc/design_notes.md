@@ -431,3 +431,16 @@ mV of `vdd` when it was moved by 20 mV either way (lane 6 at 1.78 V; lanes 0 and
 against 0.76 to 1.04 mV/mV with the legs on `vdd`. The run was the thresholds bench's own lane sample and
 bisection to 0.2 mV, driven by a short script outside sign-off; the supply rejection row itself is not yet
 written.
+
+## Leg regulator: thresholds that drift with temperature
+
+With the code held from a calibration at 27 C (code 62, tt), the same script moved the circuit to 0 C and 100 C
+and found lane 3 at +0.43 and +0.34 mV/C, lane 0 at +0.07 and +0.04 mV/C and lane 6 at +0.78 and +0.67 mV/C
+(0 C to 27 C and 27 C to 100 C). This is past the 0.33 mV/C planned for the temperature row, against -0.19 to
+0.33 mV/C with the legs on `vdd`. The regulated level itself moves by only -0.06 mV/K, so the drift is the
+legs' own: at 1.57 V and 1 um length their overdrive and its temperature behaviour differ from the sense
+pfets' at 1.74 V, and the line runs relatively faster when hot. About 1 mV of leg level moves the middle lane
+by about 1.5 mV, so a level that falls by about 0.25 mV/K would cancel the middle lane's drift. The level
+shifts can give that slope (an lvt follower at a lower current density adds a falling term), but the level
+then falls by about 50 mV and the codes must be centred again. This is not yet done, and the spread between
+lanes 0 and 6 (about 0.6 mV/C) would remain.
