@@ -1,8 +1,9 @@
 .subckt leg_regulator vdd vss vref legs sense
 
-* The level is vref less an nfet's gate voltage plus an lvt nfet's at a quarter of its current density,
-* about 0.17 V below vref. The two gate voltages drift alike over temperature and process, and vref
-* only ever sees a gate.
+* The level is vref less an lvt nfet's gate voltage plus another's at 1/38 of its current density,
+* about 0.15 V below vref. The difference grows with temperature, so the level falls by about 0.4 mV/K
+* and holds back the legs, which otherwise gain speed with temperature faster than the sense lanes do.
+* Both followers are lvt, so the difference hardly moves with process, and vref only ever sees a gate.
 
 * bias
 * The bias is taken from the regulated node, so it does not move with vdd, and its long pmos is the
@@ -13,9 +14,9 @@ xbias_source bias vss legs legs sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29
 xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * level shifts
-xreference_follower vdd vref reference_level vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference_follower vdd vref reference_level vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference_sink reference_level bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfeedback_follower vdd sense feedback_level vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeedback_follower vdd sense feedback_level vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfeedback_sink feedback_level bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * error amplifier
