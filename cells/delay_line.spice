@@ -146,7 +146,7 @@ xbit6_reset ramp_bit6 edge_bit6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 xbit6_unit0 ramp_bit6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbit6_unit1 ramp_bit6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xbit6_unit2 ramp_bit6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xbit6_trim ramp_bit6 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xbit6_trim ramp_bit6 vss sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
 xbit6_receive_p out ramp_bit6 legs legs sky130_fd_pr__pfet_01v8 w=0.5 l=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbit6_receive_n out ramp_bit6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

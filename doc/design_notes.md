@@ -505,3 +505,33 @@ by about 1.5 mV, so a level that falls by about 0.25 mV/K would cancel the middl
 shifts can give that slope (an lvt follower at a lower current density adds a falling term), but the level
 then falls by about 50 mV and the codes must be centred again. This is not yet done, and the spread between
 lanes 0 and 6 (about 0.6 mV/C) would remain.
+
+## Leg regulator: a level that falls with temperature
+
+With the legs on the regulated node, the lanes drifted by +0.06 to +0.69 mV/C after a calibration at 27 C,
+because the legs at 1.57 V have less overdrive than the sense pfets at 1.74 V and so gain speed faster with
+temperature. The fix needs a level that falls when hot without giving up the overdrive. Each attempt was
+judged first with a short script outside sign-off, which ran the delay line decks' circuit
+(`benches/blocks/delay_line_circuit.sp`) at code 62 at 0, 27 and 100 C. Its reference, the line as landed,
+put `cp` 6.02, 5.74 and 5.18 ns after the launch (0.84 ns between 0 C and 100 C), and about 0.49 ns is what
+leaves lane 3 without drift.
+
+| Attempt | Level at tt | Level against temperature | `cp`, 0 C to 100 C | Outcome |
+|---|---|---|---|---|
+| lvt follower 22 um wide, nfet reference follower | 1.488 V | -0.31 mV/K | 7.54 to 6.43 ns | worse: the lower level took more overdrive from the legs than the falling slope gave back |
+| both followers lvt, 1/38 of the current density on the feedback side | 1.592 V | -0.39 mV/K | 5.61 to 5.23 ns | too far the other way: lane 3 would sit near -0.1 mV/C and lane 0 past its row |
+| lvt legs, level as landed | 1.573 V | -0.06 mV/K | 3.75 to 3.61 ns | far too little drift, and the legs would no longer match the sense pfets over process |
+| both followers lvt, receivers with a 0.5 um pmos | 1.592 V | -0.39 mV/K | 5.93 to 5.44 ns (code 62, legs w 1 l 1.1) | kept |
+
+The receivers' weak pmos puts their trip point low, where it falls with temperature, so the line keeps part
+of its own speed-up and the two effects meet near the lanes' drift. The narrower, longer legs recentre the
+line for the faster receivers. The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner
+tt`, code 60, 127 samples, 1091 s of CPU on a loaded machine) then gave these slopes.
+
+| Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| temperature drift, mV/C | -0.226 | -0.146 | -0.096 | +0.024 | +0.064 | +0.194 | +0.294 |
+| supply rejection, mV/mV | -0.025 | 0 | +0.025 | 0 | 0 | 0 | +0.025 |
+
+`cp` came 5.93 ns after the launch at 0 C and 5.45 ns at 100 C. The worst lane is lane 6 at 0.294 mV/C
+against 0.33 mV/C, and the supply rejection is 0.025 mV/mV against 0.3 mV/mV.
