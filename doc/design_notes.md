@@ -519,8 +519,8 @@ leaves lane 3 without drift.
 | Attempt | Level at tt | Level against temperature | `cp`, 0 C to 100 C | Outcome |
 |---|---|---|---|---|
 | lvt follower 22 um wide, nfet reference follower | 1.488 V | -0.31 mV/K | 7.54 to 6.43 ns | worse: the lower level took more overdrive from the legs than the falling slope gave back |
-| both followers lvt, 1/38 of the current density on the feedback side | 1.592 V | -0.39 mV/K | 5.61 to 5.23 ns | too far the other way: lane 3 would sit near -0.1 mV/C and lane 0 past its row |
-| lvt legs, level as landed | 1.573 V | -0.06 mV/K | 3.75 to 3.61 ns | far too little drift, and the legs would no longer match the sense pfets over process |
+| both followers lvt, 1/38 of the current density on the feedback side | 1.592 V | -0.39 mV/K | 5.61 to 5.23 ns | too far the other way: by the `cp` shift, lane 3 near -0.1 mV/C and lane 0 past its row |
+| lvt legs, level as landed | 1.573 V | -0.06 mV/K | 3.75 to 3.61 ns | far too little drift, and the legs would no longer be the sense pfets' device type |
 | both followers lvt, receivers with a 0.5 um pmos | 1.592 V | -0.39 mV/K | 5.93 to 5.44 ns (code 62, legs w 1 l 1.1) | kept |
 
 The receivers' weak pmos puts their trip point low, where it falls with temperature, so the line keeps part
@@ -535,3 +535,11 @@ tt`, code 60, 127 samples, 1091 s of CPU on a loaded machine) then gave these sl
 
 `cp` came 5.93 ns after the launch at 0 C and 5.45 ns at 100 C. The worst lane is lane 6 at 0.294 mV/C
 against 0.33 mV/C, and the supply rejection is 0.025 mV/mV against 0.3 mV/mV.
+
+## Delay line: bit 6 short at ff_hot after the receiver change
+
+With the weak receiver pmos and the legs at w 1 um and l 1.1 um, `make delay-line-codes` gave a step of -1.73
+LSB at code 64 at ff_hot, past the -1 LSB row, against -0.40 LSB at tt and +0.41 LSB at ss_cold. The receivers
+and the legs changed the stages' weights unequally over process, and bit 6, whose one leg charges the longest
+ramp, came out short of bits 0 to 5 together, most of all at ff_hot. The bit 6 trim was raised from 1.45 um to
+1.52 um square, and the same script at ff_hot then gave -0.70 LSB at code 64 and at most 1.57 LSB (code 32).
