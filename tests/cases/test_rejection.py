@@ -67,7 +67,7 @@ class FakeLanes(lanes.LaneBench):
         return [int(rail > self.flip(lane)) for lane in range(lanes.LANES)], rail
 
 
-SLOPES = [0.76, 0.82, 0.86, 0.9, 0.95, 1.0, 1.04]
+SLOPES = [0.76, 0.82, 0.86, 0.9, 0.95, 0.97, 1.04]
 DRIFTS = [-0.19, -0.1, 0.0, 0.08, 0.15, 0.25, 0.33]
 
 

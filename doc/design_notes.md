@@ -543,3 +543,38 @@ LSB at code 64 at ff_hot, past the -1 LSB row, against -0.40 LSB at tt and +0.41
 and the legs changed the stages' weights unequally over process, and bit 6, whose one leg charges the longest
 ramp, came out short of bits 0 to 5 together, most of all at ff_hot. The bit 6 trim was raised from 1.45 um to
 1.52 um square, and the same script at ff_hot then gave -0.70 LSB at code 64 and at most 1.57 LSB (code 32).
+
+## Leg regulator and delay line after the temperature correction
+
+The figures below come from the regulator's block decks (`signoff sim signoff/skimrail.toml BENCH --corner
+CORNER` for `regulator_loop`, `regulator_startup` and `code_settling`), from the delay line script
+(`benches/blocks/delay_line_codes.py`, all 128 codes), and from operating points of the regulator with the
+line as its load at 0 C, 27 C and 100 C and with `vdd` swept from 1.71 V to 1.95 V.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level | 1.592 V | 1.596 V | 1.569 V |
+| level against temperature | -0.39 mV/K | | |
+| level against `vdd`, 1.71 V to 1.95 V | at most 0.002 mV/mV | at most 0.002 mV/mV | at most 0.004 mV/mV |
+| current from `vdd`, regulator and idle line | 1.07 uA (1.9 uW) | 0.93 uA | 1.55 uA |
+| phase margin, crossover | 73 deg, 2.0 MHz | 71 deg, 1.9 MHz | 74 deg, 2.2 MHz |
+| start-up, worst of discharged and precharged | 0.53 us | 0.43 us | 0.55 us |
+| dip from one sample's ramps | 22.3 mV | 25.8 mV | 19.4 mV |
+| first sample after a change of code | 0.002 LSB | 0 LSB | 0 LSB |
+| T(0), T(64), T(127) | 4.13, 5.83, 7.49 ns | 5.83, 8.28, 10.65 ns | 2.94, 4.05, 5.15 ns |
+| steps | 0.44 to 1.67 LSB | 0.67 to 1.85 LSB | -0.70 to 1.57 LSB |
+
+The same current with the level set as before was 1.01 uA at tt. With `vref` at 0 V the node sits at 0.67 V
+to 0.83 V over the three corners, with at most 1.5 uA from `vdd`, close to the earlier 0.56 V to 0.83 V.
+
+The thresholds bench (`signoff sim signoff/skimrail.toml thresholds --corner CORNER`) calibrated as follows.
+
+| Corner | Code at 0 V, 1.60 V, 1.90 V rail | Middle lane | Worst lane | Samples | CPU |
+|---|---|---|---|---|---|
+| tt | 61, 60, 60 | 4.22 mV | 10.34 mV | 120 | 719 s |
+| ss_cold | 31, 31, 31 | 0.47 mV | 12.97 mV | 87 | 487 s |
+| ff_hot | 98, 95, 95 | 4.59 mV | 18.53 mV | 124 | 757 s |
+
+At tt the lanes sat at 1625.5, 1665.5, 1701.4, 1739.5, 1771.7, 1814.5 and 1860.8 mV, which are the mismatch
+bench's typical thresholds about code 60. At ss_cold they sat at 1633.0, 1672.0, 1708.9, 1740.5, 1778.0, 1816.7 and 1861.4 mV, and at ff_hot at
+1609.8, 1652.0, 1690.5, 1740.2, 1767.7, 1814.5 and 1873.3 mV (code at the 1.60 V rail).
