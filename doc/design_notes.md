@@ -533,8 +533,10 @@ tt`, code 60, 127 samples, 1091 s of CPU on a loaded machine) then gave these sl
 | temperature drift, mV/C | -0.226 | -0.146 | -0.096 | +0.024 | +0.064 | +0.194 | +0.294 |
 | supply rejection, mV/mV | -0.025 | 0 | +0.025 | 0 | 0 | 0 | +0.025 |
 
-`cp` came 5.93 ns after the launch at 0 C and 5.45 ns at 100 C. The worst lane is lane 6 at 0.294 mV/C
-against 0.33 mV/C, and the supply rejection is 0.025 mV/mV against 0.3 mV/mV.
+`cp` came 5.93 ns after the launch at 0 C and 5.45 ns at 100 C. This run predates the bit 6 trim of the next
+entry, which leaves code 60's delay almost unchanged. The thresholds bench at tt before and after the trim
+found every lane within 0.34 mV of the other run. The worst lane is lane 6 at 0.294 mV/C against 0.33 mV/C,
+and the supply rejection is 0.025 mV/mV against 0.3 mV/mV.
 
 ## Delay line: bit 6 short at ff_hot after the receiver change
 
@@ -576,5 +578,6 @@ The thresholds bench (`signoff sim signoff/skimrail.toml thresholds --corner COR
 | ff_hot | 98, 95, 95 | 4.59 mV | 18.53 mV | 124 | 757 s |
 
 At tt the lanes sat at 1625.5, 1665.5, 1701.4, 1739.5, 1771.7, 1814.5 and 1860.8 mV, which are the mismatch
-bench's typical thresholds about code 60. At ss_cold they sat at 1633.0, 1672.0, 1708.9, 1740.5, 1778.0, 1816.7 and 1861.4 mV, and at ff_hot at
-1609.8, 1652.0, 1690.5, 1740.2, 1767.7, 1814.5 and 1873.3 mV (code at the 1.60 V rail).
+bench's typical thresholds about code 60. At ss_cold they sat at 1633.0, 1672.0, 1708.9, 1740.5, 1778.0,
+1816.7 and 1861.4 mV, and at ff_hot at 1609.8, 1652.0, 1690.5, 1740.2, 1767.7, 1814.5 and 1873.3 mV (code at
+the 1.60 V rail).
