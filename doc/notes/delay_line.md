@@ -2,7 +2,7 @@
 
 ## Design
 
-The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1.2 um, l 1 um) charge a source node from `legs`, the node that the leg regulator holds at about 1.57 V. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver of about 1 um² a device, also on `legs`, turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
+The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1 um, l 1.1 um) charge a source node from `legs`, the node that the leg regulator holds at about 1.59 V. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver with a strong nmos and a weak pmos (w 0.5 um), also on `legs`, turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
 
 | Stage | Legs on | Legs switched by the code | MIM load | Step when set |
 |---|---|---|---|---|
@@ -13,15 +13,19 @@ The delay line is an input inverter followed by eight starved stages, a base sta
 | bit 3 | 4 | 2 | 6 units | 8 LSB |
 | bit 4 | 3 | 3 | 6 units | 16 LSB |
 | bit 5 | 2 | 4 | 5 units and a 1.34 um trim | 32 LSB |
-| bit 6 | 1 | 7 | 3 units and a 1.45 um trim | 64 LSB |
+| bit 6 | 1 | 7 | 3 units and a 1.52 um trim | 64 LSB |
 
 T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps, or with
 the legs' common width. The legs' width is set so that the calibrated codes of the slow and fast corners sit
 inside 10 to 117 with about the same room on either side.
 
-The legs are half the sense pfet's length. At the regulated level a leg of 2 um length needs twice the width
+The legs are about half the sense pfet's length. At the regulated level a leg of 2 um length needs twice the width
 for the same current, and the larger drain charge on each source node, shared with the ramp when the switch
 closes, made the short stages of bits 0 to 3 lose up to a third of their weight at ff_hot (design notes).
+
+The regulated level falls by about 0.39 mV/K, and the receivers' low trip point falls with temperature too.
+Together they bring the line's drift over temperature close to the sense lanes', so the thresholds move by at
+most 0.3 mV/C when the temperature moves after calibration (design notes).
 
 The clock buffers hold the clock receiver (two inverters), the P driver (three inverters, 14 um of nmos on `p`), the CP driver and the header gate drivers. The header gate drivers have strong pull-ups and weak pull-downs, so a header is turned off before the other one of lane 3 is turned on.
 
@@ -32,12 +36,12 @@ with the kit's corner models.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T(0) | 4.21 ns | 5.82 ns | 3.01 ns |
-| T(64) | 5.80 ns | 8.07 ns | 4.04 ns |
-| T(127) | 7.34 ns | 10.23 ns | 5.03 ns |
-| mean LSB, % of T(64) | 0.424 | 0.431 | 0.393 |
-| smallest step | 0.10 LSB (code 96) | 0.63 LSB (code 96) | −0.48 LSB (code 96) |
-| largest step | 1.25 LSB (code 64) | 1.76 LSB (code 64) | 1.25 LSB (code 27) |
+| T(0) | 4.13 ns | 5.83 ns | 2.94 ns |
+| T(64) | 5.83 ns | 8.28 ns | 4.05 ns |
+| T(127) | 7.49 ns | 10.65 ns | 5.15 ns |
+| mean LSB, % of T(64) | 0.453 | 0.459 | 0.430 |
+| smallest step | 0.44 LSB (code 96) | 0.67 LSB (code 108) | −0.70 LSB (code 64) |
+| largest step | 1.67 LSB (code 16) | 1.85 LSB (code 16) | 1.57 LSB (code 32) |
 | no step below −1 LSB | yes | yes | yes |
 
 | Figure at tt | Value |
@@ -51,9 +55,9 @@ with the kit's corner models.
 
 ## Open points
 
-- With the legs on the regulated node, T(64) moves by x1.39 at ss_cold and x0.70 at ff_hot against about
-  x1.24 and x0.78 for the lanes, and the thresholds bench calibrates at codes 34 to 35 at ss_cold, 61 to 63 at
-  tt and 99 to 100 at ff_hot (`signoff sim signoff/skimrail.toml thresholds`, schematic line, extracted array).
+- With the legs on the regulated node, T(64) moves by x1.42 at ss_cold and x0.69 at ff_hot against about
+  x1.24 and x0.78 for the lanes, and the thresholds bench calibrates at code 31 at ss_cold, 60 to 61 at
+  tt and 95 to 98 at ff_hot (`signoff sim signoff/skimrail.toml thresholds`, schematic line, extracted array).
   The six crossings were not rerun with the regulated line.
 - In its set state bit 6 keeps a single 2 um^2 leg, and its receiver sees the slowest ramp of the line. The
   share study puts about 1.1 mV of every lane's sigma on that leg and about 1.4 mV on the receivers (seeds 1
