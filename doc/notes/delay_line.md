@@ -48,10 +48,10 @@ with the kit's corner models.
 |---|---|
 | launch rising to `p` falling | 0.260 ns |
 | `p` fall, 90% to 10% | 293 ps |
-| delay line with its regulator, CP driver and flip-flop clocks, one sample at code 64 | 3.13 µW |
-| the same with the line idle, mostly the regulator's bias | 1.82 µW |
+| delay line with its regulator, CP driver and flip-flop clocks, one sample at code 64 | 3.18 µW |
+| the same with the line idle, mostly the regulator's bias | 1.93 µW |
 | P and CP drivers with their loads | 3.98 µW |
-| clock receiver at 10 MHz | 3.12 µW |
+| clock receiver at 10 MHz | 3.14 µW |
 
 ## Open points
 
