@@ -545,6 +545,7 @@ LSB at code 64 at ff_hot, past the -1 LSB row, against -0.40 LSB at tt and +0.41
 and the legs changed the stages' weights unequally over process, and bit 6, whose one leg charges the longest
 ramp, came out short of bits 0 to 5 together, most of all at ff_hot. The bit 6 trim was raised from 1.45 um to
 1.52 um square, and the same script at ff_hot then gave -0.70 LSB at code 64 and at most 1.57 LSB (code 32).
+With the planted leg fault applied to the final line, the same script at tt gave -1.77 LSB at code 48.
 
 ## Leg regulator and delay line after the temperature correction
 
