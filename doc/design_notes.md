@@ -582,3 +582,7 @@ At tt the lanes sat at 1625.5, 1665.5, 1701.4, 1739.5, 1771.7, 1814.5 and 1860.8
 bench's typical thresholds about code 60. At ss_cold they sat at 1633.0, 1672.0, 1708.9, 1740.5, 1778.0,
 1816.7 and 1861.4 mV, and at ff_hot at 1609.8, 1652.0, 1690.5, 1740.2, 1767.7, 1814.5 and 1873.3 mV (code at
 the 1.60 V rail).
+
+The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner CORNER`) on the final line gave
+0.05 mV/mV at ss_cold (code 31, lanes 3 and 6, 77 samples, 317 s of CPU) and 0.10 mV/mV at ff_hot (code 95,
+lanes 5 and 6, 82 samples, 354 s of CPU), against 0.3 mV/mV.
