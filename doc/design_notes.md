@@ -586,3 +586,5 @@ the 1.60 V rail).
 The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner CORNER`) on the final line gave
 0.05 mV/mV at ss_cold (code 31, lanes 3 and 6, 77 samples, 317 s of CPU) and 0.10 mV/mV at ff_hot (code 95,
 lanes 5 and 6, 82 samples, 354 s of CPU), against 0.3 mV/mV.
+The reference pin rows at tt (`signoff sim signoff/skimrail.toml reference_load --corner tt`) gave 0.031 nA
+into `vref`, 0.055 nA with `vref` at 0 V and 0.109 nA with `vdd` off.
