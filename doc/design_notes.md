@@ -505,3 +505,86 @@ by about 1.5 mV, so a level that falls by about 0.25 mV/K would cancel the middl
 shifts can give that slope (an lvt follower at a lower current density adds a falling term), but the level
 then falls by about 50 mV and the codes must be centred again. This is not yet done, and the spread between
 lanes 0 and 6 (about 0.6 mV/C) would remain.
+
+## Leg regulator: a level that falls with temperature
+
+With the legs on the regulated node, the lanes drifted by +0.06 to +0.69 mV/C after a calibration at 27 C,
+because the legs at 1.57 V have less overdrive than the sense pfets at 1.74 V and so gain speed faster with
+temperature. The fix needs a level that falls when hot without giving up the overdrive. Each attempt was
+judged first with a short script outside sign-off, which ran the delay line decks' circuit
+(`benches/blocks/delay_line_circuit.sp`) at code 62 at 0, 27 and 100 C. Its reference, the line as landed,
+put `cp` 6.02, 5.74 and 5.18 ns after the launch (0.84 ns between 0 C and 100 C), and about 0.49 ns is what
+leaves lane 3 without drift.
+
+| Attempt | Level at tt | Level against temperature | `cp`, 0 C to 100 C | Outcome |
+|---|---|---|---|---|
+| lvt follower 22 um wide, nfet reference follower | 1.488 V | -0.31 mV/K | 7.54 to 6.43 ns | worse: the lower level took more overdrive from the legs than the falling slope gave back |
+| both followers lvt, 1/38 of the current density on the feedback side | 1.592 V | -0.39 mV/K | 5.61 to 5.23 ns | too far the other way: by the `cp` shift, lane 3 near -0.1 mV/C and lane 0 past its row |
+| lvt legs, level as landed | 1.573 V | -0.06 mV/K | 3.75 to 3.61 ns | far too little drift, and the legs would no longer be the sense pfets' device type |
+| both followers lvt, receivers with a 0.5 um pmos | 1.592 V | -0.39 mV/K | 5.93 to 5.44 ns (code 62, legs w 1 l 1.1) | kept |
+
+The receivers' weak pmos puts their trip point low, where it falls with temperature, so the line keeps part
+of its own speed-up and the two effects meet near the lanes' drift. The narrower, longer legs recentre the
+line for the faster receivers. The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner
+tt`, code 60, 127 samples, 1091 s of CPU on a loaded machine) then gave these slopes.
+
+| Lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| temperature drift, mV/C | -0.226 | -0.146 | -0.096 | +0.024 | +0.064 | +0.194 | +0.294 |
+| supply rejection, mV/mV | -0.025 | 0 | +0.025 | 0 | 0 | 0 | +0.025 |
+
+`cp` came 5.93 ns after the launch at 0 C and 5.45 ns at 100 C. This run predates the bit 6 trim of the next
+entry, which leaves code 60's delay almost unchanged. The thresholds bench at tt before and after the trim
+found every lane within 0.34 mV of the other run. The worst lane is lane 6 at 0.294 mV/C against 0.33 mV/C,
+and the supply rejection is 0.025 mV/mV against 0.3 mV/mV.
+
+## Delay line: bit 6 short at ff_hot after the receiver change
+
+With the weak receiver pmos and the legs at w 1 um and l 1.1 um, `make delay-line-codes` gave a step of -1.73
+LSB at code 64 at ff_hot, past the -1 LSB row, against -0.40 LSB at tt and +0.41 LSB at ss_cold. The receivers
+and the legs changed the stages' weights unequally over process, and bit 6, whose one leg charges the longest
+ramp, came out short of bits 0 to 5 together, most of all at ff_hot. The bit 6 trim was raised from 1.45 um to
+1.52 um square, and the same script at ff_hot then gave -0.70 LSB at code 64 and at most 1.57 LSB (code 32).
+With the planted leg fault applied to the final line, the same script at tt gave -1.77 LSB at code 48.
+
+## Leg regulator and delay line after the temperature correction
+
+The figures below come from the regulator's block decks (`signoff sim signoff/skimrail.toml BENCH --corner
+CORNER` for `regulator_loop`, `regulator_startup` and `code_settling`), from the delay line script
+(`benches/blocks/delay_line_codes.py`, all 128 codes), and from operating points of the regulator with the
+line as its load at 0 C, 27 C and 100 C and with `vdd` swept from 1.71 V to 1.95 V.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level | 1.592 V | 1.596 V | 1.569 V |
+| level against temperature | -0.39 mV/K | | |
+| level against `vdd`, 1.71 V to 1.95 V | at most 0.002 mV/mV | at most 0.002 mV/mV | at most 0.004 mV/mV |
+| current from `vdd`, regulator and idle line | 1.07 uA (1.9 uW) | 0.93 uA | 1.55 uA |
+| phase margin, crossover | 73 deg, 2.0 MHz | 71 deg, 1.9 MHz | 74 deg, 2.2 MHz |
+| start-up, worst of discharged and precharged | 0.53 us | 0.43 us | 0.55 us |
+| dip from one sample's ramps | 22.3 mV | 25.8 mV | 19.4 mV |
+| first sample after a change of code | 0.002 LSB | 0 LSB | 0 LSB |
+| T(0), T(64), T(127) | 4.13, 5.83, 7.49 ns | 5.83, 8.28, 10.65 ns | 2.94, 4.05, 5.15 ns |
+| steps | 0.44 to 1.67 LSB | 0.67 to 1.85 LSB | -0.70 to 1.57 LSB |
+
+The same current with the level set as before was 1.01 uA at tt. With `vref` at 0 V the node sits at 0.67 V
+to 0.83 V over the three corners, with at most 1.5 uA from `vdd`, close to the earlier 0.56 V to 0.83 V.
+
+The thresholds bench (`signoff sim signoff/skimrail.toml thresholds --corner CORNER`) calibrated as follows.
+
+| Corner | Code at 0 V, 1.60 V, 1.90 V rail | Middle lane | Worst lane | Samples | CPU |
+|---|---|---|---|---|---|
+| tt | 61, 60, 60 | 4.22 mV | 10.34 mV | 120 | 719 s |
+| ss_cold | 31, 31, 31 | 0.47 mV | 12.97 mV | 87 | 487 s |
+| ff_hot | 98, 95, 95 | 4.59 mV | 18.53 mV | 124 | 757 s |
+
+At tt the lanes sat at 1625.5, 1665.5, 1701.4, 1739.5, 1771.7, 1814.5 and 1860.8 mV, which are the mismatch
+bench's typical thresholds about code 60. At ss_cold they sat at 1633.0, 1672.0, 1708.9, 1740.5, 1778.0,
+1816.7 and 1861.4 mV, and at ff_hot at 1609.8, 1652.0, 1690.5, 1740.2, 1767.7, 1814.5 and 1873.3 mV (code at
+the 1.60 V rail).
+
+The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner CORNER`) on the final line gave
+0.05 mV/mV at ss_cold (code 31, lanes 3 and 6, 77 samples, 317 s of CPU) and 0.10 mV/mV at ff_hot (code 95,
+lanes 5 and 6, 82 samples, 354 s of CPU), against 0.3 mV/mV.
+The reference pin rows at tt (`signoff sim signoff/skimrail.toml reference_load --corner tt`) gave 0.031 nA
+into `vref`, 0.055 nA with `vref` at 0 V and 0.109 nA with `vdd` off.
