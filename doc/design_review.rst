@@ -159,11 +159,8 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
      - high
      - Starving legs whose common source is regulated from ``vref`` (R23), a tracking mode in the logic, and the
        clean-supply tolerance after calibration stated in the datasheet.
-     - supply_rejection (rejection bench, every corner): 0.025, 0.05 and 0.10 mV/mV at tt, ss_cold and ff_hot
-       against 0.3. tracking_recovery (tracking bench, tt): lane 3 stays within 15 mV of the reference after
-       the step from 1.80 V to 1.74 V, 0 samples against 48. Tracking cases in the logic bench with no failure,
-       and the planted fault ``tracking_step_dropped`` caught there. Figures in the README and datasheet.
-       Met.
+     - Rows supply_rejection and tracking_recovery, tracking cases in the logic bench and a planted fault in the
+       tracking logic, none built yet. Open, with R15 standing as a condition of use.
    * - R17
      - Lane 3's two headers shared one n-well on ``vs``. With the rail at 0 V the ``vref`` pin sourced 272 uA
        into the dead rail after calibration, and with ``vref`` at 0 V during calibration the rail drove 375 uA
@@ -230,10 +227,8 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
        end at 127 at ff_hot, and its current drifts about 4 mV/K against the lanes.
      - high
      - Legs with hard-wired gates on a regulated common source of about 1.5 V derived from ``vref``.
-     - search_bracket and search_bracket_crossings (codes 31 to 98 at the corners, 33 to 89 at the crossings),
-       temperature_drift 0.294 mV/C at tt against 0.33 (lane 6; the legs' level falls 0.39 mV/K and the
-       receivers' trip point with it), code_change_settling at most 0.0015 LSB, regulator_phase_margin at
-       least 70.5 degrees and regulator_startup at most 0.55 us at the three corners. Met.
+     - Rows search_bracket, temperature_drift, code_change_settling, regulator_phase_margin and
+       regulator_startup, none built yet. Open.
    * - R24
      - NMOS ground lanes cannot share the PMOS-starved line over process, and their sensitivity is about half.
      - high

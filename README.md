@@ -118,9 +118,8 @@ table above, inside the design target of 3.0 mV pooled and 4.0 mV on the worst l
 
 ### Crossings
 
-The two supply crossings and a search at the four others are benches of the sign-off (results above). The
-tables below are older: each crossing ran once, outside CI, on the netlists of the previous landing, before
-the header wells, lane 3's walls, the 1 kohm reference and the regulated delay line, and was not rerun since: the system bench through `make crossing-system`
+Each crossing ran once, outside CI, on the netlists of the previous landing, before the header wells, lane 3's
+walls and the 1 kohm reference, and was not rerun since: the system bench through `make crossing-system`
 (extracted sense array, `scripts/system_run.py`) and the block benches through `make crossing-blocks`
 (schematic cells). Power is judged at tt only.
 
@@ -200,11 +199,13 @@ to the rule that the line was designed to. The planted fault `delay_leg_weight.p
 switched legs out, and on a copy at tt the model bench gave a smallest step of -2.03 LSB (code 112) and a
 largest of 4.24 LSB, so both rows fail, while the calibrated thresholds moved by only about 4 mV.
 
-The model's records at tt (`make model-records`) are model figures from before the regulated delay line and
-were not rerun on it. With the legs on `vdd` they put the thresholds' drift at 0.76 (lane 0) to 1.04 (lane 6)
-mV per mV of `vdd` with the code held. On the regulated line the rejection bench measures the drift on
-transistors instead (supply_rejection and temperature_drift above), and the datasheet (`doc/datasheet.md`)
-gives the clean-supply tolerance that follows.
+The model's records at tt (`make model-records`) are model figures. The transfer curve steps at the model's
+thresholds above, lane 3 moves from 2000 mV at code 0 to 1613 mV at code 127, and with code 64 held the
+thresholds drift by 0.76 (lane 0) to 1.04 (lane 6) mV per mV of `vdd` and by -0.19 to 0.33 mV per C. Two lane
+bench points check the drift on transistors: lane 3 at `vdd` = 1.89 V read 1820.8 mV against the model's
+1817.0 mV, and at 100 C 1740.2 mV against 1738.9 mV. The thresholds therefore hold only at the supply at which
+the circuit calibrated, and a system that moves `vdd` must request a recalibration. The datasheet
+(`doc/datasheet.md`) collects these figures with the plots.
 
 ### Logic and its flow
 

@@ -121,8 +121,8 @@ The decoupling is 68 cells of a 10 um by 15 um nfet gate in inversion under a 12
 | middle lane error with the decoupling left out | 47.47 mV | | | the same, with `tests/faults/vref_decap_left_out.patch` applied |
 
 The source and the decoupling settle with a time constant of 100 ns, so `vref` must be present for at least
-1 us before reset is released. Between samples the pin carries at most 100 nA (the `reference_pin_current`
-row), which moves `vref` by at most 0.1 mV across 1 kohm. The leg regulator takes `vref` on a gate only.
+1 us before reset is released. Between samples the pin carries at most 150 nA (the `reference_load` row),
+which moves `vref` by at most 0.15 mV across 1 kohm.
 
 ## Operation
 
@@ -259,7 +259,6 @@ is given at tt only.
 | L | `signoff sim signoff/skimrail.toml logic --corner tt`, and the RTL | logic simulation in Icarus |
 | F | `signoff sim signoff/skimrail.toml flow --corner tt` | routed logic layout |
 | K | `signoff sim signoff/skimrail.toml tracking --corner tt` | extracted |
-| J | `signoff sim signoff/skimrail.toml rejection --corner CORNER` | extracted |
 | A | `signoff run signoff/sense_array.toml` of the sign-off run | drawn sense array |
 | E | `make area-estimate` | schematic, estimate |
 | D | `make model-drift` (tt, code 64 held; `vdd` 1.71, 1.80 and 1.89 V; 0, 27 and 100 C) | model, with two lane bench points on transistors |
@@ -285,8 +284,8 @@ is given at tt only.
 | read error, rail stepped through 1.60, 1.68, 1.76, 1.84, 1.90 V | at most 1 lane | 0 | 0 | 0 | S |
 | lanes read at those five levels | none | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | S |
 | threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 0.98 mV | 0.72 mV | 1.42 mV | P |
-| lane threshold drift with `vdd`, code 64 held, lanes 0 to 6 (model, legs on `vdd`) | none | 0.76, 0.81, 0.85, 0.89, 0.94, 0.99, 1.04 mV per mV | | | D |
-| lane threshold drift with temperature, code 64 held, lanes 0 to 6 (model, legs on `vdd`) | none | -0.19, -0.11, -0.02, 0.05, 0.14, 0.24, 0.33 mV per C | | | D |
+| lane threshold drift with `vdd`, code 64 held, lanes 0 to 6 (model) | none | 0.76, 0.81, 0.85, 0.89, 0.94, 0.99, 1.04 mV per mV | | | D |
+| lane threshold drift with temperature, code 64 held, lanes 0 to 6 (model) | none | -0.19, -0.11, -0.02, 0.05, 0.14, 0.24, 0.33 mV per C | | | D |
 
 The thresholds bench calibrates three times, with the rail held at 0 V, 1.60 V and 1.90 V, so that a reference
 path that is open or on the wrong lane moves the middle lane, and its middle lane and worst lane errors are the
@@ -297,9 +296,12 @@ timing noise of the sense edges, the delay line and the flip-flop (run N gives 1
 1.4 ps at tt) by each lane's threshold slope at its own threshold. The widest lane is lane 6 in the model bench. Run N takes
 every lane's slope at 1.74 V instead, where lane 0 is widest (1.03 mV at tt).
 
-The two drift rows above are model records of the line before its legs were regulated (legs on `vdd`), kept
-for comparison. The regulated line's drift on transistors is given under "Clean supply and temperature after
-calibration".
+Calibration holds the thresholds only at the clean supply and temperature at which it ran. With the code held,
+the model moves lane 3 by 0.89 mV for every millivolt of `vdd`, because the delay line runs from `vdd` while
+the lanes run from the rail, and by 0.05 mV per C. A lane bench run on transistors at `vdd` = 1.89 V with code
+64 held put lane 3 at 1820.8 mV against the model's 1817.0 mV, and one at 100 C at 1740.2 mV against 1738.9 mV
+(`make model-drift`). A system that moves `vdd` after calibration must request a recalibration, which takes
+at most 100 cycles, or run the tracking mode.
 
 ### Calibration and timing
 
@@ -344,28 +346,6 @@ system bench at tt from `make demo`, which simulates the extracted array. The bl
 such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars are shares of the clean
 supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins of the system bench are
 the figures that the specification judges.
-
-### Clean supply and temperature after calibration
-
-The calibrated code holds the thresholds at the level of `vdd` and the temperature at which it was found. The
-delay line's legs and receivers run from the regulated `legs` node, so `vdd` hardly moves them afterwards. The
-temperature still does, because the lanes and the line slow down with it at slightly different rates.
-
-| Figure | Limit (project's own row) | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| worst lane slope against `vdd`, code held, `vdd` moved 20 mV either way | at most 0.3 mV/mV | 0.025 mV/mV | 0.05 mV/mV | 0.10 mV/mV | J |
-| worst lane slope against temperature, code held from 27 C, 0 C to 100 C | at most 0.33 mV/C | 0.294 mV/C (lane 6) | | | J |
-| lane slopes against temperature, lanes 0 to 6 | none | -0.226, -0.146, -0.096, +0.024, +0.064, +0.194, +0.294 mV/C | | | J |
-| samples from a step of `vdd` from 1.80 V to 1.74 V until lane 3 is within 15 mV again, tracking at every 4th sample | at most 48 | 0 | | | K |
-
-The slopes against `vdd` are at the bench's resolution of 1 mV over the 40 mV span (0.025 mV/mV), so after a
-calibration anywhere in 1.71 V to 1.89 V the clean supply may move anywhere in that range: at the worst slope
-above, the whole range moves a lane by at most 18 mV, and lane 3 by less than the resolution. Without tracking,
-temperature is the limit. Lane 3 moves by about 0.02 mV/C, but the outer lanes by up to 0.3 mV/C, so a lane
-that sits 15 mV from its nominal after calibration leaves its 40 mV after a change of about 80 C. With
-tracking at any interval, the code follows a drift of one LSB (about 2.5 mV of lane 3) every two intervals
-with at most one LSB of lag, which covers any thermal drift of the die, and a step of the clean supply from
-1.80 V to 1.74 V leaves lane 3 inside its 15 mV without a single step (run K).
 
 ### Power sequencing and the reference pin
 
