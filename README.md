@@ -3,15 +3,13 @@
 skimrail is hard IP on SKY130 at 1.8 V that reads a processor core rail as a 7-lane thermometer code at 1
 MS/s, for an adaptive voltage scaling loop, in under 20 uW. Each lane is an inverter powered from the rail
 through a PMOS header and loaded by a graded MIM capacitor, drawn as one common-centroid array. A launch edge
-starts all seven inverters at once, and the same edge, delayed by a current-starved delay line whose legs run
-from a level regulated from the reference, clocks seven flip-flops. A lane reads 1 when the rail was high enough for its inverter to win the
+starts all seven inverters at once, and the same edge, delayed by a current-starved delay line on the clean
+supply, clocks seven flip-flops. A lane reads 1 when the rail was high enough for its inverter to win the
 race, so the thresholds climb with the load from 1.62 V (lane 0) to 1.86 V (lane 6) in 40 mV steps.
 
 Uncalibrated, the race drifts with process and temperature. At start-up the header pair of lane 3 moves its
 inverter onto a 1.74 V reference, and the sequencer runs a binary search on the 7-bit delay code until lane 3
-flips there. The other lanes keep their place relative to lane 3 through the capacitor ratios alone. Because
-the delay line runs from the regulated level, the clean supply can move after calibration, and an optional
-tracking mode keeps the code on the reference with one reference sample in 4, 16 or 64.
+flips there. The other lanes keep their place relative to lane 3 through the capacitor ratios alone.
 
 ## Block diagram
 
@@ -22,11 +20,9 @@ tracking mode keeps the code on the reference with one reference sample in 4, 16
        └──────────────────────────────────┘
  launch ─> clock_buffers (P driver) ── p ──> sense inverters
         └> delay_line(code[6:0]) ─> clock_buffers (CP driver) ── cp ──> lane_dff x7 ── q[6:0]
- vref ── leg_regulator ── legs ──> delay_line legs and receivers
  clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_logic
  cal ─> clock_buffers (header gate drivers) ── mon_n, ref_n ──> lane 3 headers
- skimrail_logic: launch, cal, code[6:0] to the core; dout[6:0], valid, count, droop, minimum out;
-                 track_en, track_interval[1:0] in
+ skimrail_logic: launch, cal, code[6:0] to the core; dout[6:0], valid, count, droop, minimum out
 ```
 
 ## Results

@@ -3,9 +3,8 @@
 skimrail is a hard macro on SKY130 that reads a processor core rail (`vmon`) as a 7-lane thermometer code once
 every microsecond, for an adaptive voltage scaling loop. It runs from a clean 1.8 V supply. Each lane is an
 inverter powered from the rail through a PMOS header and loaded by a graded MIM capacitor. A launch edge
-starts all seven inverters at once, and the same edge, delayed by a current-starved delay line, clocks seven
-flip-flops. The delay line's legs run from a level regulated from the reference, so the clean supply does not
-move the race once the macro is calibrated. A lane reads 1 when the rail was high enough for its
+starts all seven inverters at once, and the same edge, delayed by a current-starved delay line on the clean
+supply, clocks seven flip-flops. A lane reads 1 when the rail was high enough for its
 inverter to reach the flip-flop first. The nominal thresholds climb from 1.62 V (lane 0) to 1.86 V (lane 6)
 in 40 mV steps.
 
@@ -15,7 +14,7 @@ code at which lane 3 flips there. The other lanes keep their places relative to 
 their capacitors.
 
 The macro has two parts. The analog core `skimrail` holds the sense array, the lane flip-flops, the delay
-line with its leg regulator, the clock buffers and the reference decoupling. The logic top `skimrail_logic` runs the sample
+line, the clock buffers and the reference decoupling. The logic top `skimrail_logic` runs the sample
 sequence and the calibration, and adds a lane count, a droop flag, a minimum hold, a recalibration request,
 a code override and a tracking mode that keeps the code on the reference after calibration.
 
@@ -28,7 +27,6 @@ a code override and a tracking mode that keeps the code on the reference after c
        └──────────────────────────────────┘
  launch ─> clock_buffers (P driver) ── p ──> sense inverters
         └> delay_line(code[6:0]) ─> clock_buffers (CP driver) ── cp ──> lane_dff x7 ── q[6:0]
- vref ── leg_regulator ── legs ──> delay_line legs and receivers
  clk_pad ─> clock_buffers (receiver) ── clk ──> skimrail_logic
  cal ─> clock_buffers (header gate drivers) ── mon_n, ref_n ──> lane 3 headers
  vref ── vref_decap (MOS capacitors)
@@ -144,17 +142,6 @@ They never change between a launch and its capture.
 | 1 | `launch` low, `p` high, every `ds` held low |
 | 2 | `q` captured on its opening edge, `dout` loaded, `valid` high, `code` and `cal` updated |
 | 3 to 9 | idle |
-
-### Delay line supply
-
-The delay line's starved legs and its receivers run from `legs`, which the leg regulator holds about 0.17 V
-below `vref`. The level is `vref` shifted down by an nfet's gate voltage and up again by an lvt nfet's, so the
-pin sees only gates. An amplifier drives a PMOS pass device from `vdd`, and about 20 pF of nfet gate decouples
-the node. The ramps of one sample pull the node down by 20 mV to 26 mV, and it has recovered long before the
-next launch, so every sample starts from the same level and a change of code has settled by the next sample.
-The line therefore follows the reference instead of the clean supply, and the thresholds hold when `vdd`
-moves after calibration (see "Clean supply and temperature after calibration"). With `vref` missing, the node
-sits below 0.9 V, the legs hardly conduct, the search ends at code 127 and `cal_fail` is raised.
 
 ### Calibration
 
