@@ -1,11 +1,10 @@
-* skimrail core: sense array, lane flip-flops, delay line and its leg regulator, clock buffers and reference decoupling
+* skimrail core: sense array, lane flip-flops, delay line, clock buffers and reference decoupling
 .subckt skimrail vdd vss vmon vref clk_pad clk launch cal
 + code0 code1 code2 code3 code4 code5 code6 q0 q1 q2 q3 q4 q5 q6
 
 * launch path
 xbuffers clk_pad clk launch p line cp cal mon_n ref_n vmon vref vdd vss clock_buffers
-xline launch line code0 code1 code2 code3 code4 code5 code6 legs vdd vss delay_line
-xregulator vdd vss vref legs legs leg_regulator
+xline launch line code0 code1 code2 code3 code4 code5 code6 vdd vss delay_line
 
 * lanes
 xarray vmon vref vss p ds0 ds1 ds2 ds3 ds4 ds5 ds6 mon_n ref_n sense_array

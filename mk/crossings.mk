@@ -1,6 +1,6 @@
 CROSSING_RUN := build/crossings
 CROSSING_CELLS := cells/sense_inverter.spice cells/header_pair.spice cells/sense_array.spice \
-	cells/lane_dff.spice cells/delay_line.spice cells/leg_regulator.spice cells/clock_buffers.spice cells/vref_decap.spice
+	cells/lane_dff.spice cells/delay_line.spice cells/clock_buffers.spice cells/vref_decap.spice
 
 .PHONY: crossings crossing-thresholds
 

@@ -1,7 +1,7 @@
 DELAY_LINE_RUN ?= build/delay_line
 DELAY_LINE_TYP_RUN ?= $(DELAY_LINE_RUN)/typ
 BLOCK_CORNER ?= tt
-DELAY_LINE_CELLS := $(CURDIR)/cells/leg_regulator.spice $(CURDIR)/cells/delay_line.spice $(CURDIR)/cells/clock_buffers.spice \
+DELAY_LINE_CELLS := $(CURDIR)/cells/delay_line.spice $(CURDIR)/cells/clock_buffers.spice \
 	$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 	$(CURDIR)/benches/blocks/delay_line_circuit.sp
 

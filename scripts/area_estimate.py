@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "cells/skimrail.spice"
-BLOCKS = ["delay_line", "leg_regulator", "lane_dff", "clock_buffers", "vref_decap"]
+BLOCKS = ["delay_line", "lane_dff", "clock_buffers", "vref_decap"]
 DRAWN = {"sense_array": 11989.0}
 
 # drawn footprint over device area, by kind of device

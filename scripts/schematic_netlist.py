@@ -4,7 +4,7 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # the sense array with its sub-blocks first, then the other library cells
-CELLS = ["header_pair", "sense_inverter", "sense_array", "lane_dff", "delay_line", "leg_regulator", "clock_buffers", "vref_decap"]
+CELLS = ["header_pair", "sense_inverter", "sense_array", "lane_dff", "delay_line", "clock_buffers", "vref_decap"]
 
 
 def cell_lines(cell):

@@ -6,11 +6,6 @@ rsupply vdd_pad vdd 0.5
 vpin_line vdd vdd_line 0
 vpin_buffers vdd vdd_buffers 0
 
-* reference through the largest source impedance that the IP accepts; the regulator takes it on gates only
-vreference vref_source 0 dc {vref}
-rreference vref_source vref_pad 1k
-cpad_vref vref_pad 0 1p
-
 * sequencer outputs through kit buffers on their own supply; each deck drives launch_source
 vboundary vio 0 dc {vdd}
 vcal cal_source 0 dc 0
@@ -40,8 +35,7 @@ xclock_load2 clk 0 0 vio vio clock_load2 sky130_fd_sc_hd__clkinv_8
 xclock_load3 clk 0 0 vio vio clock_load3 sky130_fd_sc_hd__clkinv_8
 xclock_load4 clk 0 0 vio vio clock_load4 sky130_fd_sc_hd__clkinv_8
 
-xregulator vdd_line 0 vref_pad legs legs leg_regulator
-xline launch line code0 code1 code2 code3 code4 code5 code6 legs vdd_line 0 delay_line
+xline launch line code0 code1 code2 code3 code4 code5 code6 vdd_line 0 delay_line
 xbuffers clk_pad clk launch p line cp cal mon_n ref_n 0 0 vdd_buffers 0 clock_buffers
 
 * seven sense inverter gates with their wire on p

@@ -75,8 +75,8 @@ def linearity(delays):
 def write_netlist(folder, corner):
     subprocess.run([sys.executable, str(ROOT / "scripts/corner_header.py"), corner,
                     "-o", str(folder / "corner.spice")], check=True)
-    includes = [ROOT / "cells/leg_regulator.spice", ROOT / "cells/delay_line.spice", ROOT / "cells/clock_buffers.spice",
-                KIT_CELLS, ROOT / "benches/blocks/delay_line_circuit.sp"]
+    includes = [ROOT / "cells/delay_line.spice", ROOT / "cells/clock_buffers.spice", KIT_CELLS,
+                ROOT / "benches/blocks/delay_line_circuit.sp"]
     (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in includes))
 
 

@@ -588,3 +588,22 @@ The rejection bench (`signoff sim signoff/skimrail.toml rejection --corner CORNE
 lanes 5 and 6, 82 samples, 354 s of CPU), against 0.3 mV/mV.
 The reference pin rows at tt (`signoff sim signoff/skimrail.toml reference_load --corner tt`) gave 0.031 nA
 into `vref`, 0.055 nA with `vref` at 0 V and 0.109 nA with `vdd` off.
+
+## Leg regulator: lane sigma from the regulator's offset
+
+The sign-off run on f03bb69, with the regulated line in the core, missed the locked lane sigma rows: 16.1 to
+22.2 mV against 5 mV, where the line on `vdd` gave 2.3 to 3.8 mV. In every seed the seven lanes moved
+together, by up to 50 mV (lane 3 from 1693 mV to 1778 mV over the 20 seeds), because the mismatch bench holds
+the typical code and does not calibrate. The common shift is the line's own mismatch. The regulated level
+carries the offset of the amplifier's input pair (1 um by 0.3 um, about 9 mV of threshold sigma each) and of
+the two followers, and about 14 mV of level sigma moves the legs' current by about 2% and `cp` by about
+100 ps, about 10 mV of every threshold. The receivers, made 0.5 um wide for the temperature slope, add their
+own. The same run's model bench put bit 6 at -1.04 LSB at ff_hot (code 64) against the -1 LSB row, while
+`make delay-line-codes` had read -0.70 LSB there. A bit 6 trim of 1.56 um in place of 1.52 um gave -0.45 LSB
+at ff_hot and 0.78 LSB at ss_cold in the model bench (`signoff sim ... model` on a copy), not yet run at tt.
+
+The regulated line is taken out of the core until its offset is sized for the lane sigma budget: an input
+pair and followers of some tens of um^2 each, and receivers back near 1 um^2 with the temperature slope set
+by the level alone. Its rows (supply rejection 0.025 to 0.10 mV/mV, temperature drift 0.294 mV/C, tracking
+recovery in 0 samples, phase margin at least 70.5 degrees, start-up at most 0.55 us, code settling at most
+0.0072 LSB) come from the same run, and the cells and decks are in the history at f03bb69.

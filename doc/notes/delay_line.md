@@ -2,30 +2,21 @@
 
 ## Design
 
-The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1 um, l 1.1 um) charge a source node from `legs`, the node that the leg regulator holds at about 1.59 V. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver with a strong nmos and a weak pmos (w 0.5 um), also on `legs`, turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
+The delay line is an input inverter followed by eight starved stages, a base stage and one stage for each code bit. In every stage four to eight pfet legs (w 1 um, l 2 um, the sense pfet's length) charge a source node from `vdd`. When the falling edge from the stage before turns the stage's switch on, the legs charge the ramp node, which is loaded by 1.5 um MIM units, and a receiver of about 1 um² a device turns the rising ramp into the falling edge for the next stage. A code bit high turns its own legs off, so that stage charges more slowly. Only the launch rising edge is starved, and the line output falls at the delayed edge. The CP driver (three inverters) turns it into the rising `cp`.
 
 | Stage | Legs on | Legs switched by the code | MIM load | Step when set |
 |---|---|---|---|---|
 | base | 4 | none | 5 units and a 1.0 um trim | none |
-| bit 0 | 5 | 1 | 1 unit | 1 LSB |
+| bit 0 | 5 | 1 | 1 unit and a 1.02 um trim | 1 LSB |
 | bit 1 | 6 | 1 | 5 units | 2 LSB |
 | bit 2 | 3 | 1 | 2 units | 4 LSB |
 | bit 3 | 4 | 2 | 6 units | 8 LSB |
 | bit 4 | 3 | 3 | 6 units | 16 LSB |
 | bit 5 | 2 | 4 | 5 units and a 1.34 um trim | 32 LSB |
-| bit 6 | 1 | 7 | 3 units and a 1.52 um trim | 64 LSB |
+| bit 6 | 1 | 7 | 3 units and a 1.6 um trim | 64 LSB |
 
-T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps, or with
-the legs' common width. The legs' width is set so that the calibrated codes of the slow and fast corners sit
-inside 10 to 117 with about the same room on either side.
-
-The legs are about half the sense pfet's length. At the regulated level a leg of 2 um length needs twice the width
-for the same current, and the larger drain charge on each source node, shared with the ramp when the switch
-closes, made the short stages of bits 0 to 3 lose up to a third of their weight at ff_hot (design notes).
-
-The regulated level falls by about 0.39 mV/K, and the receivers' low trip point falls with temperature too.
-Together they bring the line's drift over temperature close to the sense lanes', so the thresholds move by at
-most 0.3 mV/C when the temperature moves after calibration (design notes).
+T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps. The count
+is set so that the calibrated codes of the slow and fast corners sit inside 10 to 117.
 
 The clock buffers hold the clock receiver (two inverters), the P driver (three inverters, 14 um of nmos on `p`), the CP driver and the header gate drivers. The header gate drivers have strong pull-ups and weak pull-downs, so a header is turned off before the other one of lane 3 is turned on.
 
@@ -36,29 +27,28 @@ with the kit's corner models.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T(0) | 4.13 ns | 5.83 ns | 2.94 ns |
-| T(64) | 5.83 ns | 8.28 ns | 4.05 ns |
-| T(127) | 7.49 ns | 10.65 ns | 5.15 ns |
-| mean LSB, % of T(64) | 0.453 | 0.459 | 0.430 |
-| smallest step | 0.44 LSB (code 96) | 0.67 LSB (code 108) | −0.70 LSB (code 64) |
-| largest step | 1.67 LSB (code 16) | 1.85 LSB (code 16) | 1.57 LSB (code 32) |
+| T(0) | 3.60 ns | 6.11 ns | 2.29 ns |
+| T(64) | 5.65 ns | 9.49 ns | 3.58 ns |
+| T(127) | 7.64 ns | 12.78 ns | 4.82 ns |
+| mean LSB, % of T(64) | 0.563 | 0.553 | 0.557 |
+| smallest step | −0.17 LSB (code 96) | −0.33 LSB (code 96) | 0.63 LSB |
+| largest step | 1.38 LSB | 1.15 LSB | 2.51 LSB (code 32) |
 | no step below −1 LSB | yes | yes | yes |
 
 | Figure at tt | Value |
 |---|---|
 | launch rising to `p` falling | 0.260 ns |
 | `p` fall, 90% to 10% | 293 ps |
-| delay line with its regulator, CP driver and flip-flop clocks, one sample at code 64 | 3.18 µW |
-| the same with the line idle, mostly the regulator's bias | 1.93 µW |
+| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.49 µW |
 | P and CP drivers with their loads | 3.98 µW |
-| clock receiver at 10 MHz | 3.14 µW |
+| clock receiver at 10 MHz | 3.12 µW |
 
 ## Open points
 
-- With the legs on the regulated node, T(64) moves by x1.42 at ss_cold and x0.69 at ff_hot against about
-  x1.24 and x0.78 for the lanes, and the thresholds bench calibrates at code 31 at ss_cold, 60 to 61 at
-  tt and 95 to 98 at ff_hot (`signoff sim signoff/skimrail.toml thresholds`, schematic line, extracted array).
-  The six crossings were not rerun with the regulated line.
+- The line runs from `vdd` while lane 3 is calibrated at 1.74 V, so T(64) moves by x1.68 at ss_cold and x0.64
+  at ff_hot against about x1.24 and x0.78 for the lanes. With the larger sense pfet the whole circuit
+  calibrates at code 24 at ss_cold, 69 at tt and 111 at ff_hot, and at 30 to 99 at the six crossings
+  (`scripts/system_run.py`, `make crossing-system`).
 - In its set state bit 6 keeps a single 2 um^2 leg, and its receiver sees the slowest ramp of the line. The
   share study puts about 1.1 mV of every lane's sigma on that leg and about 1.4 mV on the receivers (seeds 1
   to 8). Two changes to the bit-6 stage were tried and dropped, because the step at code 64 stopped tracking
