@@ -55,6 +55,17 @@ run. The benches feed `vref` through 1 kohm, the largest reference source that t
 | smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.20 and 1.37 LSB | -0.59 and 1.21 LSB | 0.68 and 2.72 LSB |
 | logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.09 ns, 0.103 ns | | |
 
+Rows of the project's own added since that run were run one bench at a time on the same core (line on `vdd`),
+with `signoff sim signoff/skimrail.toml BENCH --corner CORNER` on the commits named.
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Commit |
+|---|---|---|---|---|---|
+| supply_rejection, worst lane, code held, `vdd` 20 mV either way (rejection) | at most 0.3 mV/mV | 1.075 mV/mV, pending | 1.175 mV/mV, pending | 0.85 mV/mV, pending | 955c3cf |
+| temperature_drift, worst lane, code held, 0 C to 100 C (rejection) | at most 0.33 mV/C | 0.314 mV/C (lane 6) | | | 955c3cf |
+| search_bracket, least distance of the calibrated codes from 0 and 127 (thresholds) | at least 1 | 60 | | | 825c1d1 |
+| search_bracket_crossings, the four other crossings, search only (crossing_calibration) | at least 1 | 33 (codes 72, 52, 33, 89) | | | 825c1d1 |
+| tracking_recovery, samples after a step of `vdd` from 1.80 V to 1.74 V (tracking) | at most 48 | 68, the bound, pending | | | 7f1401f |
+
 The lane thresholds at tt are 1625.8, 1665.5, 1701.7, 1739.8, 1772.0, 1814.2 and 1862.7 mV for lanes 0 to 6,
 at the code of the calibration with the rail at 1.60 V. The thresholds bench calibrates three times, with the
 rail at 0 V, 1.60 V and 1.90 V, and judges the worst of the three. It calibrated at codes 67, 66 and 66 at tt,
@@ -279,39 +290,48 @@ run prints its own `cpu_s` and the system deck prints ngspice's analysis time. A
 wall time since signoff queued it, shown in a column of its own because it overstates a run that waited for a
 core.
 
-The sign-off run named under "Results" (SIGNOFF PASS on both configurations, every planted fault caught)
-took 271.6 CPU-minutes and 55 min 39 s on 8 cores, against a budget of
-150 CPU-minutes and 25 minutes. The budget is missed by a wide margin and stands in `signoff/pending`. The
-rows took 31 minutes on the wall and the planted faults about 25 more, because the faults start only after
-the rows, and the decoupling fault reruns the thresholds bench at three corners.
+The last whole run, `.ci/run` on a clean clone of f03bb69 (2026-12-25), ran with the regulated delay line in
+the core, which has since been taken out (see "Regulated delay line" below), so its rows phase does not
+describe the core as it stands. Its rows alone took 48 minutes on the wall (2897 s), and by bench:
 
 | Part | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| rows | mismatch | 20 seeds at tt | 90.3 |
-| rows | thresholds | 3 corners | 46.2 |
-| rows | system | 3 corners | 43.0 |
-| rows | model | 3 corners | 17.5 |
-| rows | crossings | 1, two thresholds runs | 13.2 |
-| rows | flow | 1, two threads | 2.5 |
-| rows | reference_load | 3 corners | 2.3 |
-| rows | logic | 1 | below 0.1 |
-| fault `vref_decap_left_out` | thresholds | 3 corners | 22.7 |
-| fault `lane_units_swapped` | crossings | 1 | 13.0 |
-| fault `delay_leg_weight` | model | 3 corners | 12.8 |
-| fault `monitor_driver_tied_off` | reference_load | 3 corners | 2.4 |
-| fault `launch_every_ninth` | logic | 1 | 0.3 |
+| rows | mismatch | 20 seeds at tt | 170.3 |
+| rows | system | 3 corners | 44.1 |
+| rows | thresholds | 3 corners | 41.4 |
+| rows | rejection | 3 corners | 28.9 |
+| rows | crossing_slow_high, crossing_fast_low | 1 each | 14.3 and 10.6 |
+| rows | model | 3 corners, transistor lanes at tt only | 13.0 |
+| rows | reference_load | 3 corners | 7.2 |
+| rows | flow | 1, two threads | 3.5 |
+| rows | crossing_calibration | four crossings, search only | 3.0 |
+| rows | tracking | 1 | 1.4 |
+| rows | code_settling, regulator_loop, regulator_startup | 3 corners each | 1.7 |
+| rows | logic | 1 | 0.1 |
 
-Against the landed run's 164 CPU-minutes, a lane sample now halts where `cp` rises and ends 2 ns later unless a
-lane is still resolving (11 % fewer solver iterations at tt with the same `cp` edges and bits), the mismatch
-bench brackets each lane 12 mV about its typical threshold and bisects five times to 0.75 mV (35 samples a seed
-instead of 42), the system deck holds each level for two samples instead of three (19 % fewer time points), and
-the monitor driver and swapped-lane faults moved to cheaper rows. Three things outweigh those savings. The
-thresholds bench calibrates at three rails and bisects the lanes at every distinct code, 123 samples a corner
-instead of about 75. A fifth fault reruns it at three corners. And a lane sample on the final netlists costs
-about 7 s of CPU on the full machine against about 4 s in the landed run (mismatch bench, 35 samples a seed in
-226 s to 294 s), which single-sample timings on an idle machine could not pin on any one block: swapping back
-the old array, the old clock buffers, the old decoupling or the 10 ohm reference each moved a six-sample
-average by less than the spread between repeats. Finding that cost is the first step towards the budget.
+The mismatch bench cost about twice its earlier 90 CPU-minutes in that run because every lane of a seed moved
+with the regulator's offset and fell outside its 12 mV bracket, so most lanes were widened and bisected again
+(35 to 91 samples a seed). The run before it, on f5eb813 with the line on `vdd`, took 271.6 CPU-minutes and
+55 min 39 s, against a budget of 150 CPU-minutes and 25 minutes, which stands in `signoff/pending`. Since then
+the reference decoupling is one kit device with `m=68` (about 12% of a lane sample), the system deck judges
+power over two samples and ends at 25.6 us, the two supply crossings are a bench each so that the bubble fault
+reruns one, the model bench runs its transistor lanes only at typical, where model_agreement is judged, and
+lanes at a second calibration code are bisected to 0.5 mV. The rejection, tracking and crossing-search benches
+add about 33 CPU-minutes. A looser truncation error, the one setting that would halve a lane sample, moves
+`cp` by 32 ps to 80 ps (design notes), so the budget is not in reach with the present rows, and the whole run
+was not repeated on the core as it now stands.
+
+### Regulated delay line
+
+A delay line whose legs and receivers run from a level regulated from `vref` (`cells/leg_regulator.spice`
+at f03bb69) met its own rows in the run above: supply rejection 0.025, 0.05 and 0.10 mV/mV at tt, ss_cold and
+ff_hot against 0.3, temperature drift 0.294 mV/C at tt against 0.33, the tracking bench's middle lane back
+within 15 mV in 0 samples, phase margin at least 70.5 degrees, start-up within 0.55 us and code settling
+within 0.0072 LSB. It missed the locked lane sigma rows (16.1 to 22.2 mV against 5 mV) and the delay line's
+smallest step at ff_hot (-1.04 LSB against -1), because the regulator's offset and the smaller receivers move
+every lane together in the mismatch bench, which holds the typical code. It was taken out of the core until its
+offset fits the lane sigma budget, so supply_rejection and tracking_recovery stand in `signoff/pending` with
+the figures of the line on `vdd` (design notes).
 
 ## Ports
 
