@@ -159,8 +159,11 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
      - high
      - Starving legs whose common source is regulated from ``vref`` (R23), a tracking mode in the logic, and the
        clean-supply tolerance after calibration stated in the datasheet.
-     - Rows supply_rejection and tracking_recovery, tracking cases in the logic bench and a planted fault in the
-       tracking logic, none built yet. Open, with R15 standing as a condition of use.
+     - Rows supply_rejection (rejection bench) and tracking_recovery (tracking bench), tracking cases in the
+       logic bench and the planted fault ``tracking_step_dropped``, all built. With the line on ``vdd`` both rows
+       miss (1.075 mV/mV at tt, 68 samples) and stand in ``signoff/pending``. A regulated line met them in the
+       sign-off run on f03bb69 but missed the lane sigma rows (R23), so it is out of the core. Open, with R15
+       standing as a condition of use.
    * - R17
      - Lane 3's two headers shared one n-well on ``vs``. With the rail at 0 V the ``vref`` pin sourced 272 uA
        into the dead rail after calibration, and with ``vref`` at 0 V during calibration the rail drove 375 uA
@@ -227,8 +230,11 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
        end at 127 at ff_hot, and its current drifts about 4 mV/K against the lanes.
      - high
      - Legs with hard-wired gates on a regulated common source of about 1.5 V derived from ``vref``.
-     - Rows search_bracket, temperature_drift, code_change_settling, regulator_phase_margin and
-       regulator_startup, none built yet. Open.
+     - search_bracket, search_bracket_crossings and temperature_drift built and met on the line on ``vdd``. The
+       regulated line (f03bb69) met temperature_drift (0.294 mV/C), code_change_settling, regulator_phase_margin
+       and regulator_startup, but its amplifier's and followers' offset moved every lane together: lane sigma
+       16.1 to 22.2 mV against 5 mV at the mismatch bench's fixed code. Open until the regulator's offset is
+       sized for the sigma budget.
    * - R24
      - NMOS ground lanes cannot share the PMOS-starved line over process, and their sensitivity is about half.
      - high
