@@ -57,21 +57,7 @@ def run_case(corner, vdd, netlist, work, command=("benches/lanes.py", "threshold
 
 
 def run_calibration(corner, vdd, netlist, work):
-    return run_case(corner, vdd, netlist, work, ("benches/crossings.py", "--calibrate-here"))
-
-
-def calibrate_here():
-    """The sequencer's search alone on the lane bench, in the folder and corner that the environment gives."""
-    import lanes
-    from ngshared import SimulationError
-    try:
-        bench = lanes.LaneBench(os.environ.get("SIGNOFF_DIR") or ".")
-        code = bench.calibrate(lanes.CALIBRATION_RAIL)
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        return 1
-    measure.print_figures({"code": code, "samples": bench.samples})
-    return 0
+    return run_case(corner, vdd, netlist, work, ("benches/lanes.py", "calibration"))
 
 
 def run_all(cases, netlist, folder, jobs, runner=None, names=FIGURES):
@@ -117,12 +103,9 @@ def main(argv=None):
     parser.add_argument("--case", choices=sorted(CASES), help="one of signoff's two crossings, run alone")
     parser.add_argument("--calibration", action="store_true",
                         help="the search alone at the crossings that signoff's two cases leave out")
-    parser.add_argument("--calibrate-here", action="store_true", help=argparse.SUPPRESS)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", type=pathlib.Path)
     args = parser.parse_args(argv)
-    if args.calibrate_here:
-        return calibrate_here()
     folder = (args.work or pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "crossings")).resolve()
 
     if args.crossings:

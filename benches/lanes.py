@@ -228,10 +228,10 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["thresholds", "mismatch"])
-    args = parser.parse_args()
+    parser.add_argument("mode", choices=["thresholds", "mismatch", "calibration"])
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "lanes")
     pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
     try:
@@ -244,13 +244,15 @@ def main():
             figures["bubbles"] = bubbles
             figures["code"] = code
             figures["code_margin"] = measure.code_margin(codes.values())
+        elif args.mode == "calibration":
+            figures = {"code": bench.calibrate(CALIBRATION_RAIL)}
         else:
             thresholds = run_mismatch(bench, TYPICAL_CODE)
             figures = measure.threshold_figures(thresholds, bench.vref)
             figures = {key: value for key, value in figures.items() if key.startswith("lane") and key.endswith("_mv")}
             figures["min_spacing_mv"] = measure.min_spacing_mv(thresholds)
             figures["code"] = TYPICAL_CODE
-    except SimulationError as error:
+    except (SimulationError, measure.MeasureError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     figures["samples"] = bench.samples

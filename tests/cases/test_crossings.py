@@ -103,7 +103,8 @@ def test_calibration_with_a_case_missing_its_code_fails(monkeypatch, tmp_path, c
 
 
 def test_calibration_alone_without_inputs_fails(monkeypatch, tmp_path):
+    import lanes
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    assert crossings.main(["--calibrate-here"]) == 1
+    assert lanes.main(["calibration"]) == 1
