@@ -8,6 +8,8 @@ checked against the circuit as built. R10 to R14 came from a review of the first
 made by reading every cell, bench and measurement and by simulating a sense event at typical. R16 to R22 came
 from a review of the landing with the drawn array, the model and the logic, each shown by a run on the landed
 netlists, and R23 to R27 from a review of the plan for the work beyond the specification, by hand calculation.
+R34 came from runs of the landed circuit at crossings of the stated ranges; R28 to R33 are kept for findings
+on the work beyond the specification that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +268,9 @@ netlists, and R23 to R27 from a review of the plan for the work beyond the speci
        array.
      - The README's table of CPU by bench from the sign-off run. The table is kept, and the budget is missed as
        in R22. Open.
+   * - R34
+     - The documents gave the drift of a held code with temperature without its corner and asked for a
+       recalibration only when ``vdd`` moves, so a code held across 0 to 100 C looked good.
+     - low
+     - The documents name tt for the drift and ask for a recalibration when ``vdd`` or die temperature moves.
+     - Documents only; no run.

@@ -210,8 +210,9 @@ The model's records at tt (`make model-records`) are model figures. The transfer
 thresholds above, lane 3 moves from 2000 mV at code 0 to 1613 mV at code 127, and with code 64 held the
 thresholds drift by 0.76 (lane 0) to 1.04 (lane 6) mV per mV of `vdd` and by -0.19 to 0.33 mV per C. Two lane
 bench points check the drift on transistors: lane 3 at `vdd` = 1.89 V read 1820.8 mV against the model's
-1817.0 mV, and at 100 C 1740.2 mV against 1738.9 mV. The thresholds therefore hold only at the supply at which
-the circuit calibrated, and a system that moves `vdd` must request a recalibration. The datasheet
+1817.0 mV, and at 100 C 1740.2 mV against 1738.9 mV. The thresholds therefore hold only at the supply and
+temperature at which the circuit calibrated, and a system whose `vdd` or die temperature moves must request a
+recalibration. The datasheet
 (`doc/datasheet.md`) collects these figures with the plots.
 
 ### Logic and its flow

@@ -285,10 +285,11 @@ every lane's slope at 1.74 V instead, where lane 0 is widest (1.03 mV at tt).
 
 Calibration holds the thresholds only at the clean supply and temperature at which it ran. With the code held,
 the model moves lane 3 by 0.89 mV for every millivolt of `vdd`, because the delay line runs from `vdd` while
-the lanes run from the rail, and by 0.05 mV per C. A lane bench run on transistors at `vdd` = 1.89 V with code
+the lanes run from the rail, and by 0.05 mV per C at tt. A lane bench run on transistors at `vdd` = 1.89 V with code
 64 held put lane 3 at 1820.8 mV against the model's 1817.0 mV, and one at 100 C at 1740.2 mV against 1738.9 mV
-(`make model-drift`). A system that moves `vdd` after calibration must request a recalibration, which takes
-at most 100 cycles, or run the tracking mode.
+(`make model-drift`). A system whose `vdd` or die temperature moves after calibration must request a
+recalibration, which takes at most 100 cycles, or run the tracking mode. The drift with temperature is
+characterised at tt alone.
 
 ### Calibration and timing
 

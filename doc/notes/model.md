@@ -125,4 +125,4 @@ check.
 | lane bench check, lane 3 at 100 C, code 64 | model 1738.9 mV, lane bench 1740.2 mV |
 
 The thresholds follow the clean supply almost one for one because the delay line runs from `vdd` while the
-lanes run from the rail, so the code must be recalibrated when the clean supply moves.
+lanes run from the rail, so the code must be recalibrated when the clean supply or the die temperature moves.
