@@ -3,7 +3,7 @@
 Slow silicon at 0 C meets the high clean supply, and fast silicon at 100 C the low one. The delay line runs
 from vdd while lane 3 is calibrated at 1.74 V, so these two cases ask for the most and the least delay code.
 With --crossings, the same bench runs at other crossings of scripts/corner_header.py outside signoff. With
---calibration, only the search runs, with the rail at 1.60 V, at the four crossings that signoff's two cases
+--calibration, only the search runs, with the rail at 1.60 V, at five crossings that signoff's two cases
 leave out.
 """
 import argparse
@@ -23,7 +23,7 @@ import measure  # noqa: E402
 
 CASES = {"slow_high": ("ss_cold", 1.89), "fast_low": ("ff_hot", 1.71)}
 FIGURES = ("code", "mid_error_mv", "lane_error_mv", "bubbles")
-CALIBRATION_CROSSINGS = ("slow_hot_high", "fast_cold_low", "slow_low_rc", "fast_high_rc")
+CALIBRATION_CROSSINGS = ("slow_hot_high", "fast_cold_low", "slow_low_rc", "fast_high_rc", "fast_cold_high")
 
 
 def parse(text):

@@ -18,6 +18,7 @@ CROSSINGS = {
     "fast_cold_low": ("ff", 0, 1.71, "low"),
     "slow_low_rc": ("ss", 0, 1.71, "low"),
     "fast_high_rc": ("ff", 100, 1.89, "high"),
+    "fast_cold_high": ("ff", 0, 1.89, "low"),
 }
 
 

@@ -64,12 +64,12 @@ def test_one_case_runs_alone(monkeypatch, tmp_path):
     assert ran == [("ff_hot", 1.71)]
 
 
-def test_calibration_runs_the_four_other_crossings_and_judges_the_nearest_end(monkeypatch, tmp_path, capsys):
+def test_calibration_runs_the_five_other_crossings_and_judges_the_nearest_end(monkeypatch, tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    codes = {"slow_hot_high": 71, "fast_cold_low": 48, "slow_low_rc": 28, "fast_high_rc": 120}
+    codes = {"slow_hot_high": 71, "fast_cold_low": 48, "slow_low_rc": 28, "fast_high_rc": 120, "fast_cold_high": 110}
     ran = []
 
     def fake(corner, vdd, netlist, work):
@@ -80,6 +80,7 @@ def test_calibration_runs_the_four_other_crossings_and_judges_the_nearest_end(mo
     assert sorted(ran) == sorted((name, None) for name in codes)
     printed = crossings.parse(capsys.readouterr().out)
     assert printed["slow_low_rc_code"] == 28
+    assert printed["fast_cold_high_code"] == 110
     assert printed["code_margin"] == 7
     codes["fast_high_rc"], codes["slow_low_rc"] = 28, 120
     assert crossings.main(["--calibration"]) == 0
