@@ -38,8 +38,8 @@ NEAR_STEP_AFTER_FIRST = 0.002
 RESOLUTION = 0.0005
 # fixed delay code of the mismatch bench: the code that the thresholds bench calibrates to at typical with
 # the rail at 1.60 V, and the lane thresholds that it finds there
-TYPICAL_CODE = 66
-TYPICAL_THRESHOLDS = [1.6255, 1.6655, 1.7017, 1.7398, 1.7717, 1.8145, 1.8627]
+TYPICAL_CODE = 59
+TYPICAL_THRESHOLDS = [1.6252, 1.6655, 1.7011, 1.7395, 1.7717, 1.8142, 1.8617]
 # mismatch: each lane bracketed about 4 sigma (3 mV at typical) either side of its typical threshold, then
 # bisected to 0.75 mV
 MISMATCH_BRACKET = 0.012

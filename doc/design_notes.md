@@ -24,7 +24,8 @@ reltol of 1e-4 with a 20 ps step gave the same answer at 3.8 s a sample).
 The first whole-circuit runs calibrated at code 107 at tt, 35 at ss_cold and 110 at ff_hot. The line is
 slower than the lanes at ss_cold and faster at ff_hot, mostly because it runs from `vdd` (1.71 V and 1.89 V)
 while lane 3 is calibrated at 1.74 V. T(64) was raised with the base stage's load so that the slow and fast
-codes sit inside 10 to 117 with room left for the supply crossings.
+codes sit inside 10 to 117. That left no room for fast silicon at 0 C and 1.89 V (see "Delay line:
+code 124 at fast silicon, 0 C, 1.89 V").
 
 ## Lane grading from whole units
 

@@ -6,17 +6,21 @@ The delay line is an input inverter followed by eight starved stages, a base sta
 
 | Stage | Legs on | Legs switched by the code | MIM load | Step when set |
 |---|---|---|---|---|
-| base | 4 | none | 5 units and a 1.0 um trim | none |
-| bit 0 | 5 | 1 | 1 unit and a 1.02 um trim | 1 LSB |
-| bit 1 | 6 | 1 | 5 units | 2 LSB |
-| bit 2 | 3 | 1 | 2 units | 4 LSB |
-| bit 3 | 4 | 2 | 6 units | 8 LSB |
-| bit 4 | 3 | 3 | 6 units | 16 LSB |
-| bit 5 | 2 | 4 | 5 units and a 1.34 um trim | 32 LSB |
-| bit 6 | 1 | 7 | 3 units and a 1.6 um trim | 64 LSB |
+| base | 4 | none | a 1.67 um trim | none |
+| bit 0 | 5 | 1 | 1 unit and a 1.33 um trim | 1 LSB |
+| bit 1 | 6 | 1 | 6 units | 2 LSB |
+| bit 2 | 3 | 1 | 1 unit and a 1.8 um trim | 4 LSB |
+| bit 3 | 4 | 2 | 6 units and a 1.66 um trim | 8 LSB |
+| bit 4 | 3 | 3 | 6 units and a 1.66 um trim | 16 LSB |
+| bit 5 | 2 | 4 | 6 units and a 1.48 um trim | 32 LSB |
+| bit 6 | 1 | 7 | 4 units and a 1.46 um trim | 64 LSB |
 
-T(64) is trimmed with the base stage's unit count, at about 0.1 ns a unit, without changing the steps. The count
-is set so that the calibrated codes of the slow and fast corners sit inside 10 to 117.
+The bit stages' loads set the LSB, and the base stage's trim sets T(64) without changing the steps. The delay
+line runs from `vdd` while lane 3 is calibrated on `vref`, so the ends of the stated ranges are slow silicon at
+0 C and 1.71 V, where the line is slowest against the lanes, and fast silicon at 0 C and 1.89 V, where it is
+fastest. Their ratios of the lanes' delay to T(64) lie about 60 % apart, so the LSB must be above 0.57 % of
+T(64) for the calibrated codes to fit inside 10 to 117. It is about 0.61 %, and the trim centres the two ends
+in that range.
 
 The clock buffers hold the clock receiver (two inverters), the P driver (three inverters, 14 um of nmos on `p`), the CP driver and the header gate drivers. The header gate drivers have strong pull-ups and weak pull-downs, so a header is turned off before the other one of lane 3 is turned on.
 
@@ -27,19 +31,19 @@ with the kit's corner models.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T(0) | 3.60 ns | 6.11 ns | 2.29 ns |
-| T(64) | 5.65 ns | 9.49 ns | 3.58 ns |
-| T(127) | 7.64 ns | 12.78 ns | 4.82 ns |
-| mean LSB, % of T(64) | 0.563 | 0.553 | 0.557 |
-| smallest step | −0.17 LSB (code 96) | −0.33 LSB (code 96) | 0.63 LSB |
-| largest step | 1.38 LSB | 1.15 LSB | 2.51 LSB (code 32) |
+| T(0) | 3.55 ns | 6.03 ns | 2.25 ns |
+| T(64) | 5.88 ns | 9.89 ns | 3.71 ns |
+| T(127) | 8.16 ns | 13.66 ns | 5.15 ns |
+| mean LSB, % of T(64) | 0.617 | 0.607 | 0.614 |
+| smallest step | −0.20 LSB (code 96) | −0.27 LSB (code 96) | 0.75 LSB |
+| largest step | 1.28 LSB | 1.23 LSB | 2.04 LSB (code 80) |
 | no step below −1 LSB | yes | yes | yes |
 
 | Figure at tt | Value |
 |---|---|
 | launch rising to `p` falling | 0.260 ns |
 | `p` fall, 90% to 10% | 293 ps |
-| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.49 µW |
+| delay line, CP driver and flip-flop clocks, one sample at code 64 | 1.53 µW |
 | P and CP drivers with their loads | 3.98 µW |
 | clock receiver at 10 MHz | 3.12 µW |
 
