@@ -8,8 +8,8 @@ checked against the circuit as built. R10 to R14 came from a review of the first
 made by reading every cell, bench and measurement and by simulating a sense event at typical. R16 to R22 came
 from a review of the landing with the drawn array, the model and the logic, each shown by a run on the landed
 netlists, and R23 to R27 from a review of the plan for the work beyond the specification, by hand calculation.
-R34 came from runs of the landed circuit at crossings of the stated ranges; R28 to R33 are kept for findings
-on the work beyond the specification that is not built yet.
+R34 and R35 came from runs of the landed circuit at crossings of the stated ranges; R28 to R33 are kept for
+findings on the work beyond the specification that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +274,8 @@ on the work beyond the specification that is not built yet.
      - low
      - The documents name tt for the drift and ask for a recalibration when ``vdd`` or die temperature moves.
      - Documents only; no run.
+   * - R35
+     - Fast silicon at 0 C and 1.89 V calibrated at code 124; the codes over the ranges spanned 108 of 107.
+     - low
+     - Bit stage loads scaled by 1.20 for a larger step, base trim recentred.
+     - ``calibrated_code_fast_cold_high`` (crossing_calibration): 111, met.

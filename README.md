@@ -29,56 +29,55 @@ flips there. The other lanes keep their place relative to lane 3 through the cap
 
 The sense array is drawn and every threshold, mismatch and system figure below simulates its extracted netlist
 (capacitance only), with the flip-flops, delay line, clock buffers and reference decoupling as schematics. The
-figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main at f5eb813,
-2026-12-24, whose verdicts were SIGNOFF PASS for both `signoff/sense_array.toml` and `signoff/skimrail.toml`. The sign-off table calls these rows "met on the schematic"
-because the blocks other than the array stay schematic. The model, logic and flow figures come from the same
-run. The benches feed `vref` through 1 kohm, the largest reference source that the macro accepts.
+figures come from `signoff run` on both configurations inside `.ci/run` on a clean clone of main at 66756dc,
+2026-12-25. Its verdicts were SIGNOFF PASS for `signoff/sense_array.toml` and SIGNOFF OPEN for
+`signoff/skimrail.toml`, whose only failed rows are the project's own supply_rejection and tracking_recovery,
+both listed in `signoff/pending`. Every locked row was met. The sign-off table calls these rows "met on the
+schematic" because the blocks other than the array stay schematic. The model, logic and flow figures come from
+the same run. The benches feed `vref` through 1 kohm, the largest reference source that the macro accepts.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| middle lane error, worst of three calibration rails (thresholds, extracted) | at most 15 mV | 2.78 mV | 2.03 mV | 2.72 mV |
-| worst lane error, worst of three calibration rails (thresholds, extracted) | at most 40 mV | 10.44 mV | 14.16 mV | 15.35 mV |
+| middle lane error, worst of three calibration rails (thresholds, extracted) | at most 15 mV | 0.47 mV | 0.78 mV | 1.09 mV |
+| worst lane error, worst of three calibration rails (thresholds, extracted) | at most 40 mV | 8.28 mV | 11.72 mV | 15.16 mV |
 | codes with a bubble, 31-step sweep (thresholds, extracted) | 0 | 0 | 0 | 0 |
 | five-level read error (system, extracted) | at most 1 lane | 0 | 0 | 0 |
 | calibration cycles, converged (system, extracted) | at most 128 | 85 | 85 | 85 |
-| average power at the pins (system, extracted) | at most 20 uW | 13.61 uW | not judged (13.49 uW) | not judged (19.75 uW) |
-| calibrated code, stretch (system, extracted) | 10 to 117 | 65 | 16 | 115 |
-| least adjacent spacing, 20 seeds (mismatch, extracted) | at least 15 mV | 27.4 mV | | |
-| worst lane sigma, 20 seeds (mismatch, extracted) | at most 5 mV | 3.81 mV (lane 6) | | |
+| average power at the pins (system, extracted) | at most 20 uW | 13.55 uW | not judged (13.42 uW) | not judged (19.69 uW) |
+| calibrated code, stretch (system, extracted) | 10 to 117 | 59 | 15 | 103 |
+| least adjacent spacing, 20 seeds (mismatch, extracted) | at least 15 mV | 26.95 mV | | |
+| worst lane sigma, 20 seeds (mismatch, extracted) | at most 5 mV | 3.08 mV (lane 6) | | |
 | lane offsets from lane 3, array alone (array_offsets in `signoff/sense_array.toml`, extracted) | at most 40 mV | 9.14 mV | 11.25 mV | 15.55 mV |
 | `vref` pin current with `vref` present (reference_load, the project's own row) | at most 100 nA | 0.031 nA | 0.029 nA | 9.50 nA |
 | current into or out of a missing reference (reference_load, the project's own row) | at most 1 uA | 0.055 nA | 0.028 nA | 65.6 nA |
-| current at any pin with `vdd` off (reference_load, the project's own row) | at most 1 uA | 0.110 nA | 0.041 nA | 3.88 nA |
+| current at any pin with `vdd` off (reference_load, the project's own row) | at most 1 uA | 0.109 nA | 0.041 nA | 3.88 nA |
 | logic bench failures and unknown outputs after reset (logic) | 0 | 0 and 0 | | |
-| worst lane, model against transistors (model, extracted) | at most 10 mV at tt | 1.15 mV | not judged (4.17 mV) | not judged (4.28 mV) |
-| transition width, widest lane, stretch (model, estimate from `.noise`) | below 5 mV | 0.99 mV | 0.72 mV | 1.39 mV |
-| smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.20 and 1.37 LSB | -0.59 and 1.21 LSB | 0.68 and 2.72 LSB |
-| logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.09 ns, 0.103 ns | | |
+| worst lane, model against transistors (model, extracted) | at most 10 mV at tt | 1.65 mV | not run | not run |
+| transition width, widest lane, stretch (model, estimate from `.noise`) | below 5 mV | 0.89 mV | 0.71 mV | 1.41 mV |
+| smallest and largest delay step, model's table (model, the project's own rows) | at least -1 LSB, at most 3 LSB | -0.28 and 1.38 LSB | -0.28 and 1.23 LSB | 0.66 and 2.40 LSB |
+| logic flow: router violations, worst setup and hold slack over the slow and fast libraries (flow) | 0, at least 0 ns, at least 0 ns | 0, 3.06 ns, 0.106 ns | | |
+| supply_rejection, worst lane, code held, `vdd` 20 mV either way (rejection, the project's own row) | at most 0.3 mV/mV | 1.075 mV/mV, pending | 1.20 mV/mV, pending | 0.875 mV/mV, pending |
+| temperature_drift, worst lane, code held, 0 C to 100 C (rejection, the project's own row) | at most 0.33 mV/C | 0.297 mV/C (lane 6) | | |
+| search_bracket, least distance of the calibrated codes from 0 and 127 (thresholds, the project's own row) | at least 1 | 59 | 16 | 25 |
+| search_bracket_crossings, five other crossings, search only (crossing_calibration, the project's own row) | at least 1 | 16 (codes 64, 48, 30, 80, 111) | | |
+| calibrated_code_fast_cold_high, ff, 0 C, 1.89 V, search only (crossing_calibration, the project's own row) | 10 to 117 | 111 | | |
+| tracking_recovery, samples after a step of `vdd` from 1.80 V to 1.74 V (tracking, the project's own row) | at most 48 | 68, the bound, pending | | |
 
-Rows of the project's own added since that run were run one bench at a time on the same core (line on `vdd`),
-with `signoff sim signoff/skimrail.toml BENCH --corner CORNER` on the commits named.
+The model bench runs its transistor lanes at tt alone, where model_agreement is judged. The crossing rows run
+their own crossing corners and are reported under tt.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Commit |
-|---|---|---|---|---|---|
-| supply_rejection, worst lane, code held, `vdd` 20 mV either way (rejection) | at most 0.3 mV/mV | 1.075 mV/mV, pending | 1.175 mV/mV, pending | 0.85 mV/mV, pending | 955c3cf |
-| temperature_drift, worst lane, code held, 0 C to 100 C (rejection) | at most 0.33 mV/C | 0.314 mV/C (lane 6) | | | 955c3cf |
-| search_bracket, least distance of the calibrated codes from 0 and 127 (thresholds) | at least 1 | 60 | | | 825c1d1 |
-| search_bracket_crossings, the four other crossings, search only (crossing_calibration) | at least 1 | 33 (codes 72, 52, 33, 89) | | | 825c1d1 |
-| tracking_recovery, samples after a step of `vdd` from 1.80 V to 1.74 V (tracking) | at most 48 | 68, the bound, pending | | | 7f1401f |
-
-The lane thresholds at tt are 1625.8, 1665.5, 1701.7, 1739.8, 1772.0, 1814.2 and 1862.7 mV for lanes 0 to 6,
+The lane thresholds at tt are 1625.2, 1665.5, 1701.1, 1739.5, 1771.7, 1814.2 and 1861.7 mV for lanes 0 to 6,
 at the code of the calibration with the rail at 1.60 V. The thresholds bench calibrates three times, with the
-rail at 0 V, 1.60 V and 1.90 V, and judges the worst of the three. It calibrated at codes 67, 66 and 66 at tt,
-17, 17 and 16 at ss_cold and 115, 114 and 114 at ff_hot, so the three codes lie within one of each other at
-every corner. The lane sigmas over the 20 seeds are 3.47, 3.01, 2.59, 2.43, 2.33, 2.30 and 3.81 mV, 2.90 mV
-pooled, at the fixed code 66. The system bench read 0, 2, 4, 6 and 7 lanes at 1.60, 1.68, 1.76, 1.84 and 1.90
-V at every corner, and lane 3 at the calibrated code read 0 at 1.725 V and 1 at 1.755 V. Power at tt splits
-into 8.12 uW from `vdd`, 5.50 uW from `vmon` and nothing measurable from `vref`.
+rail at 0 V, 1.60 V and 1.90 V, and judges the worst of the three. It calibrated at code 59 at all three rails
+at tt, 16 at ss_cold and 102 at ff_hot. The lane sigmas over the 20 seeds are 2.64, 2.26, 1.83, 2.18, 2.61,
+1.75 and 3.08 mV, 2.38 mV pooled, at the fixed code 59. The system bench read 0, 2, 4, 6 and 7 lanes at 1.60,
+1.68, 1.76, 1.84 and 1.90 V at every corner, and lane 3 at the calibrated code read 0 at 1.725 V and 1 at
+1.755 V. Power at tt splits into 8.26 uW from `vdd`, 5.29 uW from `vmon` and nothing measurable from `vref`.
 
 The two supply crossings of the clean supply run in the same sign-off as rows of the project's own
-(`crossings` bench, the same three calibrations). Slow silicon at 0 C and 1.89 V calibrates at code 79 with a
-middle lane error of 0.78 mV and a worst lane error of 11.41 mV, and fast silicon at 100 C and 1.71 V at code 60
-with 0.47 mV and 13.28 mV, with no bubble at either.
+(`crossing_slow_high` and `crossing_fast_low` benches, the same three calibrations). Slow silicon at 0 C and
+1.89 V calibrates at code 71 with a middle lane error of 1.09 mV and a worst lane error of 11.09 mV, and fast
+silicon at 100 C and 1.71 V at code 54 with 0.78 mV and 15.78 mV, with no bubble at either.
 
 ### Drawn sense array
 
@@ -121,7 +120,9 @@ seed for seed. The shares below are from the schematic netlists before the resiz
 The kit's transistor mismatch is a threshold shift alone. The sense PMOS was raised from 10 to 19 um2 and the
 flip-flop's input nmos from 1.0 to 2.1 um2, with the delay line unchanged. On the schematic this gave 2.83 mV
 pooled and 3.15 mV on the worst lane, and the mismatch bench on the extracted array gives the figures in the
-table above, inside the design target of 3.0 mV pooled and 4.0 mV on the worst lane.
+table above, inside the design target of 3.0 mV pooled and 4.0 mV on the worst lane. The mismatch bench holds
+the typical code, now 59, at which bit 6 is clear, so the single leg that bit 6 keeps in its set state is out
+of the race there. The shares above were not rerun with the present delay line.
 
 ### Crossings
 
@@ -181,8 +182,8 @@ at tt. The figures are in the results table above, from the sign-off run.
 ### Lane and system benches
 
 The system deck integrates with gear and trtol=1, as the lane benches do, and keeps its 0.2 ns and 5 ns steps.
-On the schematic at ff_hot (`signoff sim ... system --corner ff_hot` against `thresholds --corner ff_hot`),
-the system run calibrated at code 103 and read 0, 2, 4, 6 and 7 lanes, exactly the counts that the thresholds
+Before the delay line's step was enlarged, on the schematic at ff_hot (`signoff sim ... system --corner
+ff_hot` against `thresholds --corner ff_hot`), the system run calibrated at code 103 and read 0, 2, 4, 6 and 7 lanes, exactly the counts that the thresholds
 run's lane thresholds (code 101) predict, with at least 12.3 mV between each level and the nearest threshold.
 The thresholds bench calibrates at 102 when its rail is held at 1.80 V as in the system bench, so one code of
 the two comes from the calibration rail and one from the benches. One code is about 2.2 mV of lane 3 threshold
@@ -197,20 +198,20 @@ each lane's sense delay against the rail on the extracted array, and the flip-fl
 fitted to ramps of three slopes. It runs the sequencer's search on its own delay table with the rail at 1.60 V,
 then solves the thresholds. The `model` bench compares it with a lane bench of its own on the extracted array,
 bracketed from the model's thresholds and bisected to 0.5 mV. The sign-off run gave the figures in the table
-above, with model codes 64, 16 and 111 against the lane
-bench's 65, 17 and 111. At tt the model put the lanes at 1629.3, 1668.5, 1704.8, 1736.1, 1775.0, 1817.8 and
-1859.7 mV, and the lane bench at 1629.2, 1668.0, 1704.8, 1735.8, 1774.6, 1817.3 and 1859.1 mV.
+above, with model codes 58, 15 and 102 at tt, ss_cold and ff_hot, and the lane bench at 59 at tt. At tt the
+model put the lanes at 1625.8, 1666.1, 1702.3, 1740.4, 1772.9, 1815.2 and 1863.1 mV, and the lane bench at
+1625.5, 1665.4, 1701.3, 1739.7, 1771.8, 1813.5 and 1861.9 mV.
 
 The model's delay table also gives the line's steps at every corner, which two rows of the project's own hold
 to the rule that the line was designed to. The planted fault `delay_leg_weight.patch` leaves one of bit 4's
-switched legs out, and on a copy at tt the model bench gave a smallest step of -2.03 LSB (code 112) and a
-largest of 4.24 LSB, so both rows fail, while the calibrated thresholds moved by only about 4 mV.
+switched legs out, and in the sign-off run's fault the model bench gave a smallest step of -2.16 LSB (code
+48) and a largest of 4.02 LSB (code 32) at tt, so both rows fail.
 
 The model's records at tt (`make model-records`) are model figures. The transfer curve steps at the model's
-thresholds above, lane 3 moves from 2000 mV at code 0 to 1613 mV at code 127, and with code 64 held the
-thresholds drift by 0.76 (lane 0) to 1.04 (lane 6) mV per mV of `vdd` and by -0.19 to 0.33 mV per C. Two lane
-bench points check the drift on transistors: lane 3 at `vdd` = 1.89 V read 1820.8 mV against the model's
-1817.0 mV, and at 100 C 1740.2 mV against 1738.9 mV. The thresholds therefore hold only at the supply and
+thresholds above, lane 3 moves from 2025 mV at code 0 to 1595 mV at code 127, and with code 58 held the
+thresholds drift by 0.75 (lane 0) to 1.03 (lane 6) mV per mV of `vdd` and by -0.24 to 0.28 mV per C. Two lane
+bench points check the drift on transistors: lane 3 at `vdd` = 1.89 V read 1824.5 mV against the model's
+1819.8 mV, and at 100 C 1743.1 mV against 1739.9 mV. The thresholds therefore hold only at the supply and
 temperature at which the circuit calibrated, and a system whose `vdd` or die temperature moves must request a
 recalibration. The datasheet
 (`doc/datasheet.md`) collects these figures with the plots.
@@ -220,7 +221,8 @@ recalibration. The datasheet
 The logic bench compiles every file of `rtl/` in Icarus and runs two testbenches. The first drives
 `skimrail_logic` against a behavioural model of its own, clock by clock, with the encoder checked on all 128
 lane codes, droop at every count and level, the minimum with unequal values in both orders and cleared on
-read, recalibration without reset to five new codes, and the override. It made 190926 checks with no failure.
+read, recalibration without reset to five new codes, the override and tracking. It made 370872 checks with no
+failure in the sign-off run on 66756dc.
 The reset testbench checks all 30 output bits for unknowns after two resets, with reads and a recalibration
 under override, and found none (`signoff sim signoff/skimrail.toml logic --corner tt`).
 
@@ -228,9 +230,10 @@ under override, and found none (`signoff sim signoff/skimrail.toml logic --corne
 layout at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, each in a session of its own
 with a 5% derate, early and late. The platform has one extraction rules file, so both corners use the same
 parasitics. `signoff sim signoff/skimrail.toml flow --corner tt` gave no router violation, a worst setup slack
-of 3.09 ns (the `launch` output, held to 5 ns after the clock) and a worst hold slack of 0.103 ns (reset
-removal into `cal_done` at the fast library), with 332 cells on a core of 5237.5 um2, in 83 s on two threads.
-The sign-off run gave the same figures.
+of 3.06 ns and a worst hold slack of 0.106 ns (at the fast library), with 477 cells on a core of 7408.4 um2,
+in the sign-off run on 66756dc. Before the tracking mode the flow placed 332 cells on 5237.5 um2, with 3.09 ns
+of worst setup slack (the `launch` output, held to 5 ns after the clock) and 0.103 ns of worst hold slack
+(reset removal into `cal_done` at the fast library).
 
 ### Code noise
 
@@ -240,7 +243,9 @@ transient. `model/noise.py` freezes the circuit at each edge's crossing, takes t
 With the extracted array at the calibrated code and the rail at 1.74 V, the sense edges give 1.6 ps to 2.0 ps,
 the delay line and CP driver 3.1 ps and the flip-flop 1.4 ps at tt, and the widest 10 % to 90 % transition is
 1.03 mV at tt, 0.75 mV at ss_cold and 1.42 mV at ff_hot (`python3 scripts/code_noise.py CORNER --array
-build/extracted/sense_array.spice`), against the specification's stretch aim of 5 mV.
+build/extracted/sense_array.spice`), against the specification's stretch aim of 5 mV. These figures are from
+the delay line before its step was enlarged. The script now stops at an import (`signoff/pending`), so they
+were not rerun, and the model bench's transition widths in the results table are the current estimate.
 
 ### Planted faults
 
@@ -252,28 +257,28 @@ sign-off run named under "Results".
 |---|---|---|---|
 | `launch_every_ninth.patch` | the sequencer launches every ninth clock | sequencer_bench (logic) | 44419 failed checks |
 | `monitor_driver_tied_off.patch` | the monitor header's gate driver takes `vdd` at its input, so lane 3's monitor header stays on while it calibrates | reference_pin_current (reference_load) | 0.46 mA to 0.60 mA |
-| `vref_decap_left_out.patch` | the reference decoupling left out of the core | middle_lane_error (thresholds, extracted) | 28.9 mV to 45.7 mV |
-| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble_slow_high_supply (crossings, extracted) | 2 and 3 codes |
+| `vref_decap_left_out.patch` | the reference decoupling left out of the core | middle_lane_error (thresholds, extracted) | 41.3 mV to 52.9 mV |
+| `lane_units_swapped.patch` | lanes 4 and 5 exchange their unit counts in the lane table, so LVS still matches | no_bubble_slow_high_supply (crossing_slow_high, extracted) | 2 codes |
 | `lane3_unit_open.patch` | one lane 3 unit's top plate left unconnected in the layout script | lvs (`signoff/sense_array.toml`) | no match |
-| `tracking_step_dropped.patch` | the tracking branch of the sequencer's next-code logic repeats the search's step range, so no tracking step is applied | sequencer_bench (logic) | 2580 failed checks (`signoff sim` on a patched copy) |
-| `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.16 and -2.55 LSB at two corners |
+| `tracking_step_dropped.patch` | the tracking branch of the sequencer's next-code logic repeats the search's step range, so no tracking step is applied | sequencer_bench (logic) | 2580 failed checks |
+| `delay_leg_weight.patch` | one of the legs that code bit 4 switches left out of the delay line | delay_line_min_step (model) | -2.16, -2.18 and -1.16 LSB at tt, ss_cold and ff_hot |
 
 With both of lane 3's headers on while `cal` is high, the rail drives the reference pin through them, so the
 reference pin current catches the monitor driver fault on a bench of operating points. The decoupling fault
 guards the lane benches' calibration instead: without the decoupling, lane 3 draws its charge from the 1 kohm
-source during each calibration sample, and the thresholds bench calibrated at codes 84, 83 and 83 at tt. A lane
-bench that never put lane 3 on `vref` could not see this fault. With lanes 4 and 5 swapped, the crossings bench
-gave 2 codes with a bubble at ss, 0 C, 1.89 V and 3 at ff, 100 C, 1.71 V, while on the circuit before the
-reference-path repairs its lane errors stayed under 40 mV (39.2 mV and 37.3 mV), so the bubbles catch it and
+source during each calibration sample, and the thresholds bench calibrated at codes 75, 75 and 75 at tt. A lane
+bench that never put lane 3 on `vref` could not see this fault. With lanes 4 and 5 swapped, the `crossing_slow_high`
+bench gave 2 codes with a bubble at ss, 0 C, 1.89 V, while on the circuit before the reference-path repairs
+the lane errors of both supply crossings stayed under 40 mV (39.2 mV and 37.3 mV), so the bubbles catch it and
 the lane errors do not.
 
 ### Block runs
 
 | Run | Corner | Result |
 |---|---|---|
-| `make delay-line-codes` | tt | T(0) 3.60 ns, T(64) 5.65 ns, T(127) 7.64 ns, LSB 0.563 % of T(64), steps from -0.17 (code 96) to 1.38 LSB (code 36) |
-| `make delay-line-codes` | ss_cold | T(0) 6.11 ns, T(64) 9.49 ns, T(127) 12.78 ns, LSB 0.553 %, steps from -0.33 to 1.15 LSB |
-| `make delay-line-codes` | ff_hot | T(0) 2.29 ns, T(64) 3.58 ns, T(127) 4.82 ns, LSB 0.557 %, steps from 0.63 to 2.51 LSB |
+| `make delay-line-codes` | tt | T(0) 3.55 ns, T(64) 5.88 ns, T(127) 8.16 ns, LSB 0.617 % of T(64), steps from -0.20 (code 96) to 1.28 LSB (code 72) |
+| `make delay-line-codes` | ss_cold | T(0) 6.03 ns, T(64) 9.89 ns, T(127) 13.66 ns, LSB 0.607 %, steps from -0.27 to 1.23 LSB |
+| `make delay-line-codes` | ff_hot | T(0) 2.25 ns, T(64) 3.71 ns, T(127) 5.15 ns, LSB 0.614 %, steps from 0.75 to 2.04 LSB |
 | `make delay-line-typ` | tt | launch to `p` 0.260 ns, `p` fall 293 ps, P and CP drivers 3.98 uW, into a plain 1.1 pF stand-in for the sense gates, which the gates of the extracted array fall faster than (158 ps, design notes) |
 | `make lane-dff-offset` | tt, seeds 1 to 20 | decision offset sigma 16.9 ps, 1.24 mV of lane threshold |
 | `make lane-dff-typ` | tt | clock to q 268 ps, 1.00 uW for seven flip-flop inputs |
@@ -291,41 +296,36 @@ run prints its own `cpu_s` and the system deck prints ngspice's analysis time. A
 wall time since signoff queued it, shown in a column of its own because it overstates a run that waited for a
 core.
 
-The last whole run, `.ci/run` on a clean clone of f03bb69 (2026-12-25), ran with the regulated delay line in
-the core, which has since been taken out (see "Regulated delay line" below), so its rows phase does not
-describe the core as it stands. Its rows alone took 48 minutes on the wall (2897 s), and by bench:
+The last whole run, `.ci/run` on a clean clone of 66756dc (2026-12-25, 8 cores), took 140.5 CPU-minutes and
+31 min 57 s on the wall, against a budget of 150 CPU-minutes and 25 minutes, so the wall time is missed and
+stands in `signoff/pending`. By bench:
 
 | Part | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| rows | mismatch | 20 seeds at tt | 170.3 |
-| rows | system | 3 corners | 44.1 |
-| rows | thresholds | 3 corners | 41.4 |
-| rows | rejection | 3 corners | 28.9 |
-| rows | crossing_slow_high, crossing_fast_low | 1 each | 14.3 and 10.6 |
-| rows | model | 3 corners, transistor lanes at tt only | 13.0 |
-| rows | reference_load | 3 corners | 7.2 |
-| rows | flow | 1, two threads | 3.5 |
-| rows | crossing_calibration | four crossings, search only | 3.0 |
-| rows | tracking | 1 | 1.4 |
-| rows | code_settling, regulator_loop, regulator_startup | 3 corners each | 1.7 |
-| rows | logic | 1 | 0.1 |
+| rows | mismatch | 20 seeds at tt | 40.9 |
+| rows | system | 3 corners | 20.4 |
+| rows | thresholds | 3 corners | 14.4 |
+| rows | rejection | 3 corners | 13.5 |
+| rows | crossing_slow_high, crossing_fast_low | 1 each | 4.9 and 4.1 |
+| rows | model | 3 corners, transistor lanes at tt only | 5.6 |
+| rows | flow | 1, two threads | 2.5 |
+| rows | crossing_calibration | five crossings, search only | 1.7 |
+| rows | tracking | 1 | 1.6 |
+| rows | reference_load | 3 corners | 0.9 |
+| rows | logic | 1 | 0.0 |
+| faults | vref_decap_left_out (thresholds), delay_leg_weight (model), lane_units_swapped (crossing_slow_high) | 3, 3 and 1 | 15.0, 5.0 and 4.1 |
+| faults | monitor_driver_tied_off (reference_load), launch_every_ninth and tracking_step_dropped (logic) | 3, 1 and 1 | 1.7, 0.2 and 0.0 |
+| all | | 53 | 136.6 |
 
-The mismatch bench cost about twice its earlier 90 CPU-minutes in that run because every lane of a seed moved
-with the regulator's offset and fell outside its 12 mV bracket, so most lanes were widened and bisected again
-(35 to 91 samples a seed). The run before it, on f5eb813 with the line on `vdd`, took 271.6 CPU-minutes and
-55 min 39 s, against a budget of 150 CPU-minutes and 25 minutes, which stands in `signoff/pending`. Since then
-the reference decoupling is one kit device with `m=68` (about 12% of a lane sample), the system deck judges
-power over two samples and ends at 25.6 us, the two supply crossings are a bench each so that the bubble fault
-reruns one, the model bench runs its transistor lanes only at typical, where model_agreement is judged, and
-lanes at a second calibration code are bisected to 0.5 mV. The rejection, tracking and crossing-search benches
-add about 33 CPU-minutes. A looser truncation error, the one setting that would halve a lane sample, moves
-`cp` by 32 ps to 80 ps (design notes), so the budget is not in reach with the present rows, and the whole run
-was not repeated on the core as it now stands.
+Every mismatch seed took 35 lane samples, because every lane fell inside its 12 mV bracket. The rest of the
+run is the build from source (the logic flow, the layout and its checks) and the tests. A looser truncation
+error, the one setting that would halve a lane sample, moves `cp` by 32 ps to 80 ps (design notes), so the
+wall time is not in reach on 8 cores with the present rows, and a machine of 2 cores would take longer still.
 
 ### Regulated delay line
 
 A delay line whose legs and receivers run from a level regulated from `vref` (`cells/leg_regulator.spice`
-at f03bb69) met its own rows in the run above: supply rejection 0.025, 0.05 and 0.10 mV/mV at tt, ss_cold and
+at f03bb69) met its own rows in the whole run on f03bb69 (2026-12-25): supply rejection 0.025, 0.05 and 0.10 mV/mV at tt, ss_cold and
 ff_hot against 0.3, temperature drift 0.294 mV/C at tt against 0.33, the tracking bench's middle lane back
 within 15 mV in 0 samples, phase margin at least 70.5 degrees, start-up within 0.55 us and code settling
 within 0.0072 LSB. It missed the locked lane sigma rows (16.1 to 22.2 mV against 5 mV) and the delay line's

@@ -155,7 +155,7 @@ S). `cal_fail` is set with `cal_done` when the search ended at code 0 or 127, be
 not bracketed.
 
 The search alone would leave the middle threshold at most one code above 1.74 V, and one code is about
-0.56 % of the delay (run B). On the extracted array lane 3 lands 3.9 mV to 4.8 mV below the reference at the
+0.61 % of the delay (run B). On the extracted array lane 3 lands 0.5 mV to 1.1 mV below the reference at the
 three corners (run T). This is mostly because the lane benches calibrate with the rail at 1.60 V, where the
 other lanes rise more slowly than when they are read, and their `ds` lines couple into lane 3's.
 
@@ -219,10 +219,8 @@ without the mode. A reference sample that has already started when `track_en` fa
 After a calibration at `vdd` = 1.80 V and a step of the clean supply to 1.74 V, tracking at every 4th sample
 must bring the middle lane back within 15 mV of the reference in at most 48 samples (the project's
 `tracking_recovery` row, run K). With the delay line's legs on `vdd` the row is missed. In run K, 16 reference
-samples moved the code from 66 to 58 and the middle lane was still more than 15 mV below the reference. The
-same bench run once outside sign-off with `--references 64`, on the header and netlist of run K, brought the
-middle lane back after 124 samples, at code 50 after 16 steps down. Only the tests of the working code can
-lower it, so the code falls by at most one every 8 samples at this interval.
+samples moved the code from 59 to 51 and the middle lane was still more than 15 mV below the reference. Only the
+tests of the working code can lower it, so the code falls by at most one every 8 samples at this interval.
 
 ## Characteristics
 
@@ -230,8 +228,10 @@ lower it, so the code falls by at most one every 8 samples at this interval.
 
 Every figure in the tables below names one of these runs at the corner of its column. The runs marked
 extracted simulate the drawn sense array from its extracted netlist (capacitance only) with the flip-flops,
-delay line, clock buffers and reference decoupling as schematics. The sign-off run is `.ci/run` on main of
-2026-12-24, which ran `signoff run` on both configurations and ended SIGNOFF PASS on both. The runs T, S, R,
+delay line, clock buffers and reference decoupling as schematics. The sign-off run is `.ci/run` on a clean clone
+of main at 66756dc, 2026-12-25, which ran `signoff run` on both configurations. It ended SIGNOFF PASS on the
+sense array's and SIGNOFF OPEN on the macro's, whose only failed rows are the project's own supply rejection
+and tracking recovery rows; every row of the specification was met. The runs T, S, R,
 P, L and F are the benches of that run too, and it gave the same figures. A cell left empty holds a figure that
 is given at tt only.
 
@@ -241,52 +241,52 @@ is given at tt only.
 | S | `signoff sim signoff/skimrail.toml system --corner CORNER` (at tt through `make demo`, which runs the same) | extracted |
 | R | `signoff sim signoff/skimrail.toml reference_load --corner CORNER` | extracted |
 | M | mismatch bench of the sign-off run (`signoff run signoff/skimrail.toml`), seeds 1 to 20 at tt | extracted |
-| N | `python3 scripts/code_noise.py CORNER --array build/extracted/sense_array.spice` | estimate from `.noise`, extracted |
+| N | `python3 scripts/code_noise.py CORNER --array build/extracted/sense_array.spice`, on the delay line before its step was enlarged, not rerun since (`signoff/pending`) | estimate from `.noise`, extracted |
 | B | `make delay-line-typ`, `make lane-dff-typ` (tt) and `make delay-line-codes` (three corners) | schematic |
 | L | `signoff sim signoff/skimrail.toml logic --corner tt`, and the RTL | logic simulation in Icarus |
 | F | `signoff sim signoff/skimrail.toml flow --corner tt` | routed logic layout |
 | K | `signoff sim signoff/skimrail.toml tracking --corner tt` | extracted |
 | A | `signoff run signoff/sense_array.toml` of the sign-off run | drawn sense array |
 | E | `make area-estimate` | schematic, estimate |
-| D | `make model-drift` (tt, code 64 held; `vdd` 1.71, 1.80 and 1.89 V; 0, 27 and 100 C) | model, with two lane bench points on transistors |
+| D | `make model-drift` (tt, code 58 held; `vdd` 1.71, 1.80 and 1.89 V; 0, 27 and 100 C) | model, with two lane bench points on transistors |
 | P | `signoff sim signoff/skimrail.toml model --corner CORNER` | model, against a lane bench of its own on the extracted array |
 
 ### Thresholds and reading
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| lane 0 threshold | 1620 mV ± 40 mV | 1629.5 mV | 1632.3 mV | 1618.9 mV | T |
-| lane 1 threshold | 1660 mV ± 40 mV | 1668.3 mV | 1671.4 mV | 1659.2 mV | T |
-| lane 2 threshold | 1700 mV ± 40 mV | 1704.8 mV | 1707.0 mV | 1698.9 mV | T |
-| lane 3 threshold | 1740 mV ± 15 mV | 1736.1 mV | 1735.2 mV | 1736.1 mV | T |
-| lane 4 threshold | 1780 mV ± 40 mV | 1774.8 mV | 1775.2 mV | 1777.0 mV | T |
-| lane 5 threshold | 1820 mV ± 40 mV | 1817.3 mV | 1813.6 mV | 1824.5 mV | T |
-| lane 6 threshold | 1860 mV ± 40 mV | 1858.9 mV | 1852.3 mV | 1877.3 mV | T |
-| delay code of the thresholds above | none | 65 | 17 | 111 | T |
-| middle lane error from 1.74 V | at most 15 mV | 3.91 mV | 4.84 mV | 3.91 mV | T |
-| worst lane error from nominal | at most 40 mV | 9.53 mV | 12.34 mV | 17.34 mV | T |
+| lane 0 threshold | 1620 mV ± 40 mV | 1625.2 mV | 1631.7 mV | 1610.2 mV | T |
+| lane 1 threshold | 1660 mV ± 40 mV | 1665.5 mV | 1671.7 mV | 1650.2 mV | T |
+| lane 2 threshold | 1700 mV ± 40 mV | 1701.1 mV | 1707.7 mV | 1689.8 mV | T |
+| lane 3 threshold | 1740 mV ± 15 mV | 1739.5 mV | 1739.2 mV | 1738.9 mV | T |
+| lane 4 threshold | 1780 mV ± 40 mV | 1771.7 mV | 1775.5 mV | 1768.0 mV | T |
+| lane 5 threshold | 1820 mV ± 40 mV | 1814.2 mV | 1814.5 mV | 1815.5 mV | T |
+| lane 6 threshold | 1860 mV ± 40 mV | 1861.7 mV | 1858.0 mV | 1875.2 mV | T |
+| delay code of the thresholds above | none | 59 | 16 | 102 | T |
+| middle lane error from 1.74 V | at most 15 mV | 0.47 mV | 0.78 mV | 1.09 mV | T |
+| worst lane error from nominal | at most 40 mV | 8.28 mV | 11.72 mV | 15.16 mV | T |
 | codes with a bubble, rail 1.60 V to 1.90 V in 10 mV steps | 0 | 0 | 0 | 0 | T |
-| lane threshold sigma, lanes 0 to 6 (20 seeds) | at most 5 mV each | 2.55, 2.24, 2.05, 2.53, 3.11, 3.11, 3.15 mV | | | M |
-| least spacing of adjacent lanes (20 seeds) | at least 15 mV | 28.0 mV | | | M |
+| lane threshold sigma, lanes 0 to 6 (20 seeds) | at most 5 mV each | 2.64, 2.26, 1.83, 2.18, 2.61, 1.75, 3.08 mV | | | M |
+| least spacing of adjacent lanes (20 seeds) | at least 15 mV | 26.95 mV | | | M |
 | read error, rail stepped through 1.60, 1.68, 1.76, 1.84, 1.90 V | at most 1 lane | 0 | 0 | 0 | S |
 | lanes read at those five levels | none | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | 0, 2, 4, 6, 7 | S |
-| threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 0.98 mV | 0.72 mV | 1.42 mV | P |
-| lane threshold drift with `vdd`, code 64 held, lanes 0 to 6 (model) | none | 0.76, 0.81, 0.85, 0.89, 0.94, 0.99, 1.04 mV per mV | | | D |
-| lane threshold drift with temperature, code 64 held, lanes 0 to 6 (model) | none | -0.19, -0.11, -0.02, 0.05, 0.14, 0.24, 0.33 mV per C | | | D |
+| threshold transition width, widest lane (estimate) | below 5 mV (stretch) | 0.89 mV | 0.71 mV | 1.41 mV | P |
+| lane threshold drift with `vdd`, code 58 held, lanes 0 to 6 (model) | none | 0.75, 0.79, 0.84, 0.88, 0.92, 0.97, 1.03 mV per mV | | | D |
+| lane threshold drift with temperature, code 58 held, lanes 0 to 6 (model) | none | -0.24, -0.16, -0.08, 0.01, 0.08, 0.18, 0.28 mV per C | | | D |
 
 The thresholds bench calibrates three times, with the rail held at 0 V, 1.60 V and 1.90 V, so that a reference
 path that is open or on the wrong lane moves the middle lane, and its middle lane and worst lane errors are the
 worst of the three calibrations. The lane thresholds in the table are those at the code of the calibration at
-1.60 V, at which the rail is also swept for bubbles. The system bench, whose rail sits at 1.80 V during calibration, ends two or
-three codes lower. The transition width comes from the model, which divides the `.noise` estimate of the
+1.60 V, at which the rail is also swept for bubbles. The system bench, whose rail sits at 1.80 V during calibration, ends within
+one code of these (59, 15 and 103). The transition width comes from the model, which divides the `.noise` estimate of the
 timing noise of the sense edges, the delay line and the flip-flop (run N gives 1.6 ps to 2.0 ps, 3.1 ps and
 1.4 ps at tt) by each lane's threshold slope at its own threshold. The widest lane is lane 6 in the model bench. Run N takes
 every lane's slope at 1.74 V instead, where lane 0 is widest (1.03 mV at tt).
 
 Calibration holds the thresholds only at the clean supply and temperature at which it ran. With the code held,
-the model moves lane 3 by 0.89 mV for every millivolt of `vdd`, because the delay line runs from `vdd` while
-the lanes run from the rail, and by 0.05 mV per C at tt. A lane bench run on transistors at `vdd` = 1.89 V with code
-64 held put lane 3 at 1820.8 mV against the model's 1817.0 mV, and one at 100 C at 1740.2 mV against 1738.9 mV
+the model moves lane 3 by 0.88 mV for every millivolt of `vdd`, because the delay line runs from `vdd` while
+the lanes run from the rail, and by 0.01 mV per C at tt. A lane bench run on transistors at `vdd` = 1.89 V with code
+58 held put lane 3 at 1824.5 mV against the model's 1819.8 mV, and one at 100 C at 1743.1 mV against 1739.9 mV
 (`make model-drift`). A system whose `vdd` or die temperature moves after calibration must request a
 recalibration, which takes at most 100 cycles, or run the tracking mode. The drift with temperature is
 characterised at tt alone.
@@ -296,15 +296,15 @@ characterised at tt alone.
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | calibration cycles from reset release to `cal_done` | at most 128 | 85 | 85 | 85 | S |
-| calibrated code | 10 to 117 (stretch) | 62 | 15 | 108 | S |
+| calibrated code | 10 to 117 (stretch) | 59 | 15 | 103 | S |
 | lane 3 at the calibrated code, rail at 1.725 V and 1.755 V | none | 0 and 1 | 0 and 1 | 0 and 1 | S |
 | recalibration, request to `cal_done` | none | at most 100 cycles | | | L |
 | `launch` rising to `p` falling | none | 0.260 ns | | | B |
-| `launch` to `cp`, T(0) | none | 3.60 ns | 6.11 ns | 2.29 ns | B |
-| `launch` to `cp`, T(64) | none | 5.65 ns | 9.49 ns | 3.58 ns | B |
-| `launch` to `cp`, T(127) | none | 7.64 ns | 12.78 ns | 4.82 ns | B |
-| mean delay step, share of T(64) | none | 0.563 % | 0.553 % | 0.557 % | B |
-| smallest delay step | none | -0.17 LSB | -0.33 LSB | 0.63 LSB | B |
+| `launch` to `cp`, T(0) | none | 3.55 ns | 6.03 ns | 2.25 ns | B |
+| `launch` to `cp`, T(64) | none | 5.88 ns | 9.89 ns | 3.71 ns | B |
+| `launch` to `cp`, T(127) | none | 8.16 ns | 13.66 ns | 5.15 ns | B |
+| mean delay step, share of T(64) | none | 0.617 % | 0.607 % | 0.614 % | B |
+| smallest delay step | none | -0.20 LSB | -0.27 LSB | 0.75 LSB | B |
 | lane flip-flop clock to `q` | none | 268 ps | | | B |
 
 The delay line must have no step below -1 LSB, or the search can stop on the wrong side of a step. Its
@@ -317,10 +317,10 @@ after calibration, measured at the macro's own pins.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| power from `vdd` | none | 8.10 uW | 7.16 uW | 15.14 uW | S |
-| power from `vmon` | none | 5.47 uW | 6.31 uW | 4.83 uW | S |
-| power from `vref` | none | 0.00 uW | 0.00 uW | -0.01 uW | S |
-| total power at the pins, 1 MS/s | at most 20 uW at tt | 13.57 uW | 13.47 uW, not judged | 19.96 uW, not judged | S |
+| power from `vdd` | none | 8.26 uW | 7.29 uW | 15.05 uW | S |
+| power from `vmon` | none | 5.29 uW | 6.13 uW | 4.64 uW | S |
+| power from `vref` | none | 0.00 uW | 0.00 uW | 0.00 uW | S |
+| total power at the pins, 1 MS/s | at most 20 uW at tt | 13.55 uW | 13.42 uW, not judged | 19.69 uW, not judged | S |
 
 The specification states power at typical only. A negative figure means that the pin returns current to its
 source. The current that the reference pin carries between samples is given under the power sequencing
@@ -332,7 +332,7 @@ The plot above is made by `make datasheet-power-plot` (part of `make datasheet-p
 runs `make delay-line-typ` and `make lane-dff-typ` at tt, which simulate schematics, and the pin powers of the
 system bench at tt from `make demo`, which simulates the extracted array. The block runs drive stand-in loads,
 such as a plain 1.1 pF capacitor in place of the sense gates on `p`, so their bars are shares of the clean
-supply's power. They add up to 9.5 uW against 8.1 uW at the `vdd` pin, and the pins of the system bench are
+supply's power. They add up to 9.6 uW against 8.3 uW at the `vdd` pin, and the pins of the system bench are
 the figures that the specification judges.
 
 ### Power sequencing and the reference pin
@@ -360,7 +360,7 @@ At ff_hot the 1.71 V supply is the crossing of fast silicon at 100 C with the lo
 |---|---|---|---|---|---|
 | `vref` pin current with `vref` at 1.74 V and `vdd` present, worst case | at most 100 nA | 0.031 nA | 0.029 nA | 9.50 nA | R |
 | current into or out of `vref` held at 0 V, worst case | at most 1 uA | 0.055 nA | 0.028 nA | 65.6 nA | R |
-| largest current at the `vmon`, `vref` or `vdd` pin with `vdd` at 0 V | at most 1 uA | 0.110 nA | 0.041 nA | 3.88 nA | R |
+| largest current at the `vmon`, `vref` or `vdd` pin with `vdd` at 0 V | at most 1 uA | 0.109 nA | 0.041 nA | 3.88 nA | R |
 
 At ff_hot the worst reference current flows with the clean supply at 1.71 V, the rail at 1.90 V and `cal`
 low, from the rail through the off reference header, whose gate sits at the clean supply. With the reference
@@ -390,15 +390,15 @@ The model solves each lane's threshold as the rail at which its `ds` node reache
 level a setup time before `cp`, from three block characterisations at the same corner (the launch path at code
 0, each bit and each adjacent pair of bits; each lane's sense delay against the rail on the extracted array;
 the flip-flop's decision level and setup), after running the sequencer's search on its own delay table. The
-model bench compares it with a lane bench run of its own on the extracted array.
+model bench compares it with a lane bench run of its own on the extracted array, at tt alone.
 
 | Figure | Specification's limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| worst lane, model against transistors | at most 10 mV at tt | 0.53 mV | 3.48 mV | 4.79 mV | P |
-| calibrated code, model and transistors | none | 64 and 65 | 16 and 17 | 111 and 111 | P |
-| flip-flop decision level and setup (model) | none | 0.800 V, 498 ps | 0.808 V, 593 ps | 0.769 V, 463 ps | P |
-| smallest delay step, model's table | at least -1 LSB (the project's own row) | -0.13 LSB | -0.37 LSB | 0.69 LSB | P |
-| largest delay step, model's table | at most 3 LSB (the project's own row) | 1.46 LSB | 1.27 LSB | 2.69 LSB | P |
+| worst lane, model against transistors | at most 10 mV at tt | 1.65 mV | not run | not run | P |
+| calibrated code, model and transistors | none | 58 and 59 | 15 (model) | 102 (model) | P |
+| flip-flop decision level and setup (model) | none | 0.794 V, 528 ps | 0.808 V, 591 ps | 0.780 V, 433 ps | P |
+| smallest delay step, model's table | at least -1 LSB (the project's own row) | -0.28 LSB | -0.28 LSB | 0.66 LSB | P |
+| largest delay step, model's table | at most 3 LSB (the project's own row) | 1.38 LSB | 1.23 LSB | 2.40 LSB | P |
 
 ### Logic
 
@@ -417,8 +417,8 @@ which lie beyond the operating conditions, with a 5 % derate on cells and nets.
 | worst hold slack, fast library | at least 0 | 0.106 ns | F |
 | standard cells, taps and fill not counted | none | 477 | F |
 
-The logic figures above come from runs L and F on the logic with the tracking mode, which the sign-off run
-did not yet contain. Before the mode the flow placed 332 cells with 3.094 ns and 0.103 ns of worst setup and
+The logic figures above come from runs L and F of the sign-off run, on the logic with the tracking mode.
+Before the mode the flow placed 332 cells with 3.094 ns and 0.103 ns of worst setup and
 hold slack.
 
 ## Area
@@ -427,11 +427,11 @@ hold slack.
 |---|---|---|---|
 | sense array | 11989 um^2 | none | A |
 | logic `skimrail_logic`, core area | 7408.4 um^2 | none | F |
-| delay line | 1153 um^2 | none | E |
+| delay line | 1179 um^2 | none | E |
 | lane flip-flops, seven | 608 um^2 | none | E |
-| clock buffers | 129 um^2 | none | E |
+| clock buffers | 170 um^2 | none | E |
 | reference decoupling | 13243 um^2 | none | E |
-| total | about 34500 um^2 | none | |
+| total | about 34600 um^2 | none | |
 
 The total adds a drawn, a routed and four estimated figures. The flip-flops, delay line, clock buffers and
 reference decoupling are not drawn. Their areas are estimated by `scripts/area_estimate.py` from the device
@@ -447,7 +447,7 @@ plate area of each MIM capacitor, multiplied by an assumed factor for each kind 
 
 A cell that holds nothing but gates and plates between the same two nets is counted as a decoupling cell,
 whose plates sit above its gates. Other MIM units are counted beside the transistors, although they could sit
-above them. Applied to the sense array's schematic, the same estimate gives 4314 um^2 against the 11989 um^2
+above them. Applied to the sense array's schematic, the same estimate gives 4615 um^2 against the 11989 um^2
 drawn. The drawn array also carries a ring of dummy units, the `ds` buses, lane 3's walls and three n-wells in each
 lane, which the estimate does not count, so the estimate of the four schematic blocks is likely to be low as well.
 

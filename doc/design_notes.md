@@ -608,3 +608,39 @@ pair and followers of some tens of um^2 each, and receivers back near 1 um^2 wit
 by the level alone. Its rows (supply rejection 0.025 to 0.10 mV/mV, temperature drift 0.294 mV/C, tracking
 recovery in 0 samples, phase margin at least 70.5 degrees, start-up at most 0.55 us, code settling at most
 0.0072 LSB) come from the same run, and the cells and decks are in the history at f03bb69.
+
+## Delay line: code 124 at fast silicon, 0 C, 1.89 V
+
+The crossing search bench, with fast silicon at 0 C and the clean supply at 1.89 V (R and C low) added,
+calibrated there at code 124, above the 117 of the specification's stretch row, while ss_cold calibrated at 16
+in the system bench. The line runs from `vdd` while lane 3 is calibrated on `vref`, so these two crossings are
+the ends of the stated ranges. Read from the `delay_line_codes.py` tables at their calibrated codes, the
+lanes' delay is 0.737 and 1.341 times the line's T(64) there, 0.60 of T(64) apart, and with the LSB at
+0.563 % of T(64) that is 108 codes against the 107 from 10 to 117. The base stage's trim moves both ends
+together, so the step had to grow.
+
+The step of a bit stage follows the whole capacitance of its ramp node, of which the switch, reset and
+receiver hold about a third. A block run with every bit stage's MIM load scaled by 1.30 grew the steps of bits
+3 to 6 by 0.65 to 0.72 of that at tt, ss_cold and ff_hot, and T(0) by 0.63 ns at tt, because the clear stages
+slow too. The codes at the two ends were then predicted from block runs of the line alone, against the delay
+that each end needed on the old line.
+
+| Bit stage loads | Base stage load | LSB at tt | Predicted codes, ss_cold to fast at 0 C and 1.89 V |
+|---|---|---|---|
+| as before | 5 units and a 1.0 um trim | 0.563 % | 16 to 124 (calibrated) |
+| scaled by 1.143 | 5 units and a 1.0 um trim | 0.569 % | 6 to 106 |
+| scaled by 1.143 | 2 units and a 1.378 um trim | 0.597 % | 14 to 114 |
+| scaled by 1.20 | a 1.67 um trim | 0.617 % | 15 to 111 |
+
+The last was taken, with each stage's scaled load made of whole units and one trim. On transistors the search
+then calibrated at 111 at that crossing (`signoff sim signoff/skimrail.toml crossing_calibration --corner
+tt`), and the system bench at 59, 15 and 103 at tt, ss_cold and ff_hot. The heavier ramps left the supply
+rejection at 1.075 mV/mV and the tracking bench at its bound of 68 samples at tt, and moved the temperature
+drift from 0.314 to 0.297 mV/C (`rejection` and `tracking` at tt).
+
+The sign-off run on 66756dc met every row that the line met before. The supply rejection moved from 1.175 to
+1.20 mV/mV at ss_cold and from 0.85 to 0.875 mV/mV at ff_hot, within a tenth of the earlier figures. The lane
+sigmas fell from 2.30 to 3.81 mV to 1.75 to 3.08 mV. The mismatch bench holds the typical code, which moved
+from 66 to 59 and so clears bit 6, whose single set-state leg the share study had charged with about 1.1 mV
+of every lane's sigma. The shares were not rerun, so the sigma at codes of 64 and above, as at ff_hot, is not
+known for the present line.

@@ -49,10 +49,10 @@ with the kit's corner models.
 
 ## Open points
 
-- The line runs from `vdd` while lane 3 is calibrated at 1.74 V, so T(64) moves by x1.68 at ss_cold and x0.64
-  at ff_hot against about x1.24 and x0.78 for the lanes. With the larger sense pfet the whole circuit
-  calibrates at code 24 at ss_cold, 69 at tt and 111 at ff_hot, and at 30 to 99 at the six crossings
-  (`scripts/system_run.py`, `make crossing-system`).
+- The line runs from `vdd` while lane 3 is calibrated at 1.74 V, so T(64) moves by x1.68 at ss_cold and x0.63
+  at ff_hot against about x1.24 and x0.78 for the lanes. The whole circuit calibrates at code 15 at ss_cold,
+  59 at tt and 103 at ff_hot (`system` bench), and the search alone at 30 to 111 at the five crossings of the
+  `crossing_calibration` bench, the highest at fast silicon, 0 C and 1.89 V.
 - In its set state bit 6 keeps a single 2 um^2 leg, and its receiver sees the slowest ramp of the line. The
   share study puts about 1.1 mV of every lane's sigma on that leg and about 1.4 mV on the receivers (seeds 1
   to 8). Two changes to the bit-6 stage were tried and dropped, because the step at code 64 stopped tracking

@@ -46,21 +46,24 @@ it to 0.5 mV. Figures from `signoff sim signoff/skimrail.toml model --corner COR
 
 | Corner | Model code | Lane bench code | Worst model error | Lane samples | CPU time |
 |---|---|---|---|---|---|
-| tt | 64 | 65 | 0.53 mV | 28 | 135 s |
-| ss_cold | 16 | 17 | 3.48 mV (lane 5) | 40 | 171 s |
-| ff_hot | 111 | 111 | 4.79 mV (lane 6) | 36 | 130 s |
+| tt | 58 | 59 | 1.65 mV | 28 | 174 s |
+| ss_cold | 15 | not run | | | 83 s |
+| ff_hot | 102 | not run | | | 79 s |
 
-The CPU time is of one core while other simulations shared the machine, and splits into about 37 s for the
-55 block runs, 21 s for the noise estimate and the rest for the lane bench (about 2.7 s a sample).
+These are the model benches of the sign-off run on 66756dc. The bench runs its lane bench at tt alone, where
+the specification compares model and transistors. The CPU time is of one core while other simulations shared
+the machine, and splits at tt into about 54 s for the 55 block runs, 26 s for the noise estimate and 94 s for
+the lane bench.
 
-At tt the model's thresholds are 1629.3, 1668.5, 1704.8, 1736.1, 1775.0, 1817.8 and 1859.7 mV, and the lane
-bench's 1629.2, 1668.0, 1704.8, 1735.8, 1774.6, 1817.3 and 1859.1 mV. The model calibrates one code lower than
-the transistors at tt and ss_cold. The error common to all lanes that moves the code is taken out by the
-calibration, so the thresholds still agree. At ss_cold the model is high by 0.3 mV (lane 1) to 3.5 mV
-(lane 5), with the error growing towards the upper lanes, and at ff_hot low by 1.1 mV (lane 1) to 4.8 mV
-(lane 6), most on lanes 0, 4 and 6. The cause of these lane-to-lane errors has not been isolated. The
-flip-flop's level and setup fit its three ramps least well at ss_cold (5.3 mV of spread in the level against
-1.4 mV at tt and 1.7 mV at ff_hot).
+At tt the model's thresholds are 1625.8, 1666.1, 1702.3, 1740.4, 1772.9, 1815.2 and 1863.1 mV, and the lane
+bench's 1625.5, 1665.4, 1701.3, 1739.7, 1771.8, 1813.5 and 1861.9 mV. The model calibrates one code lower than
+the transistors. The error common to all lanes that moves the code is taken out by the calibration, so the
+thresholds still agree. An earlier run with lane benches at every corner, on the delay line before its step
+was enlarged, put the model high by 0.3 mV (lane 1) to 3.5 mV (lane 5) at ss_cold, with the error growing
+towards the upper lanes, and low by 1.1 mV (lane 1) to 4.8 mV (lane 6) at ff_hot, most on lanes 0, 4 and 6.
+The cause of these lane-to-lane errors has not been isolated. The flip-flop's level and setup fit its three
+ramps least well at ss_cold (5.3 mV of spread in the level against 0.1 mV at tt and 0.3 mV at ff_hot in the
+sign-off run).
 
 ## Code noise
 
@@ -74,38 +77,40 @@ prints the widest lane as `transition_width_mv`, an estimate, and fails when the
 
 | Corner | Widest transition (estimate, model) | Lane |
 |---|---|---|
-| tt | 0.98 mV | 6 |
-| ss_cold | 0.72 mV | 6 |
-| ff_hot | 1.42 mV | 6 |
+| tt | 0.89 mV | 6 |
+| ss_cold | 0.71 mV | 6 |
+| ff_hot | 1.41 mV | 6 |
 
 ## Delay line steps
 
 The rows `delay_line_min_step` (at least -1 LSB) and `delay_line_max_step` (at most 3 LSB) judge the model's
-delay table, with LSB = (T(127) - T(0)) / 127.
+delay table, with LSB = (T(127) - T(0)) / 127. The figures are from the model benches of the sign-off run
+on 66756dc.
 
 | Corner | Smallest step | Largest step | LSB |
 |---|---|---|---|
-| tt | -0.13 LSB (code 96) | 1.46 LSB (code 16) | 31.6 ps |
-| ss_cold | -0.37 LSB (code 96) | 1.27 LSB (code 72) | 52.0 ps |
-| ff_hot | 0.69 LSB (code 90) | 2.69 LSB (code 32) | 19.8 ps |
+| tt | -0.28 LSB (code 96) | 1.38 LSB (code 80) | 36.0 ps |
+| ss_cold | -0.28 LSB (code 96) | 1.23 LSB (code 27) | 59.5 ps |
+| ff_hot | 0.66 LSB (code 91) | 2.40 LSB (code 32) | 22.6 ps |
 
 `python3 benches/blocks/delay_line_codes.py tt` simulates all 128 codes of the line with capacitors in place
-of the sense gates and flip-flop clocks. Its smallest step is -0.17 LSB (code 96) and its largest 1.38 LSB
-(code 36). A table built from its own codes 0, single bits and adjacent pairs reproduces all 128 codes within
-0.8 ps and gives -0.15 LSB (code 96) and 1.37 LSB (code 36). Its single bits alone give 0.30 LSB (code 64) and
-1.35 LSB (code 52). The bit steps of the two decks at tt, in LSB of their own line:
+of the sense gates and flip-flop clocks. Its smallest step is -0.20 LSB (code 96) and its largest 1.28 LSB
+(code 72). A table built from its own codes 0, single bits and adjacent pairs reproduces all 128 codes within
+0.8 ps and gives -0.21 LSB (code 96) and 1.27 LSB (code 8). Its single bits alone give 0.10 LSB (code 64) and
+1.26 LSB (code 56). The bit steps of the two decks at tt, in LSB of their own line:
 
 | Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| model bench (real loads) | 0.78 | 1.91 | 4.12 | 8.06 | 16.46 | 32.57 | 64.50 |
-| `delay_line_codes.py` (capacitor loads) | 0.87 | 1.95 | 4.19 | 8.22 | 16.44 | 32.47 | 64.43 |
+| model bench (real loads) | 0.96 | 2.05 | 4.02 | 8.33 | 16.63 | 32.58 | 64.34 |
+| `delay_line_codes.py` (capacitor loads) | 0.96 | 1.99 | 4.04 | 8.26 | 16.47 | 32.42 | 64.24 |
 
-The largest pair terms at tt are -39.2 ps for bits 5 and 6 and -9.3 ps for bits 4 and 5 in the model bench,
-and -35.7 ps and -8.9 ps in `delay_line_codes.py`.
+The largest pair terms at tt are -42.2 ps for bits 5 and 6 and -15.7 ps for bits 4 and 5 in the model bench,
+and -36.6 ps and -8.9 ps in `delay_line_codes.py`.
 
-The planted fault `tests/faults/delay_leg_weight.patch` leaves out one of bit 4's switched legs. On a copy
-with the patch, the model bench gave a smallest step of -2.03 LSB (code 112) and a largest of 4.24 LSB (code
-32) at tt, and `delay_line_codes.py tt` -2.08 LSB (code 48) and 4.11 LSB (code 32).
+The planted fault `tests/faults/delay_leg_weight.patch` leaves out one of bit 4's switched legs. In the
+sign-off run's fault the model bench, on a copy with the patch, gave a smallest step of -2.16 LSB and a largest
+of 4.02 LSB at tt, -2.18 and 4.46 LSB at ss_cold and -1.16 and 4.80 LSB at ff_hot, every smallest step at code
+48. On the same patched line `delay_line_codes.py tt` gave -2.14 LSB (code 48) and 4.01 LSB (code 32).
 
 ## Records
 
@@ -117,12 +122,12 @@ check.
 
 | Record | Figures |
 |---|---|
-| transfer curve, 1 mV steps from 1.55 to 1.95 V (`transfer_tt.txt`) | code 64, the count steps at 1629.3, 1668.5, 1704.8, 1736.0, 1775.0, 1817.8 and 1859.7 mV |
-| thresholds at codes 0 to 127 (`codes_tt.txt`) | lane 3 from 2000.0 mV at code 0 to 1613.3 mV at code 127, 2.0 mV a code at code 64 |
-| clean supply at 1.71, 1.80 and 1.89 V, code 64 held (`drift_tt.txt`) | 0.76 mV/mV (lane 0) to 1.04 mV/mV (lane 6) |
-| temperature at 0, 27 and 100 C, code 64 held (`drift_tt.txt`) | -0.19 mV/C (lane 0) to +0.33 mV/C (lane 6) |
-| lane bench check, lane 3 at 1.89 V, code 64 | model 1817.0 mV, lane bench 1820.8 mV |
-| lane bench check, lane 3 at 100 C, code 64 | model 1738.9 mV, lane bench 1740.2 mV |
+| transfer curve, 1 mV steps from 1.55 to 1.95 V (`transfer_tt.txt`) | code 58, the count steps at 1626, 1667, 1703, 1741, 1773, 1816 and 1864 mV, the first millivolt above the model's thresholds 1625.9, 1666.1, 1702.3, 1740.4, 1772.9, 1815.2 and 1863.1 mV |
+| thresholds at codes 0 to 127 (`codes_tt.txt`) | lane 3 from 2024.8 mV at code 0 to 1595.4 mV at code 127, 2.7 mV a code from code 57 to 65 |
+| clean supply at 1.71, 1.80 and 1.89 V, code 58 held (`drift_tt.txt`) | 0.75 mV/mV (lane 0) to 1.03 mV/mV (lane 6) |
+| temperature at 0, 27 and 100 C, code 58 held (`drift_tt.txt`) | -0.24 mV/C (lane 0) to +0.28 mV/C (lane 6) |
+| lane bench check, lane 3 at 1.89 V, code 58 | model 1819.8 mV, lane bench 1824.5 mV |
+| lane bench check, lane 3 at 100 C, code 58 | model 1739.9 mV, lane bench 1743.1 mV |
 
 The thresholds follow the clean supply almost one for one because the delay line runs from `vdd` while the
 lanes run from the rail, so the code must be recalibrated when the clean supply or the die temperature moves.
