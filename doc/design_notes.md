@@ -623,7 +623,9 @@ The step of a bit stage follows the whole capacitance of its ramp node, of which
 receiver hold about a third. A block run with every bit stage's MIM load scaled by 1.30 grew the steps of bits
 3 to 6 by 0.65 to 0.72 of that at tt, ss_cold and ff_hot, and T(0) by 0.63 ns at tt, because the clear stages
 slow too. The codes at the two ends were then predicted from block runs of the line alone, against the delay
-that each end needed on the old line.
+that each end needed on the old line. These sizing runs used the deck of `benches/blocks/delay_line_codes.py`
+on edited copies of the cell, driven by a short script outside the project that was not kept, so only the
+transistor runs named below can be repeated from the project.
 
 | Bit stage loads | Base stage load | LSB at tt | Predicted codes, ss_cold to fast at 0 C and 1.89 V |
 |---|---|---|---|

@@ -46,8 +46,8 @@ the 10 % to 90 % width is 2.563 σ_v.
 
 Rail 1.74 V, calibrated code of each run, extracted sense array from `signoff extract signoff/sense_array.toml`,
 with the other blocks as schematics, on the delay line before its step was enlarged. The script now stops at
-an import (`signoff/pending`), so these runs were not repeated on the present line. Command: `python3 scripts/code_noise.py CORNER --array
-build/extracted/sense_array.spice`.
+an import (`signoff/pending`), so these runs were not repeated on the present line. Command: `python3
+scripts/code_noise.py CORNER --array build/extracted/sense_array.spice`.
 
 | Figure (estimate) | tt | ss_cold | ff_hot |
 |---|---|---|---|
